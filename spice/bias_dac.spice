@@ -10,6 +10,11 @@ xmsin sin VDD_LOGIC VSS VSS sg13_hv_nmos w=16u l=0.5u ng=8 ad=9.6p as=9.6p pd=33
 * give the line about 2 kohm, so it recovers in a few ns instead of the 100 ns of a plain diode.
 xmfollow VCC IBIAS NGATE VSS sg13_hv_nmos w=8u l=1u ng=1 ad=4.8p as=4.8p pd=17.2u ps=17.2u
 xmsink NGATE NGATE VSS VSS sg13_hv_nmos w=64u l=10u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
+* IBIAS clamp
+* The follower's drain is VCC, so while VCC is below about 1 V the IBIAS pin had no path and the 10 uA source
+* drove it to 14 V. Two stacked diodes to the gate line bound it near 3.4 V and leak under 1 nA in operation.
+xmclampa IBIAS IBIAS clampmid VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
+xmclampb clampmid clampmid NGATE VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
 
 * binary cells
 * Each cell is switched at its source, so a 1.08 V gate drives a switch whose source is at VSS.
@@ -101,4 +106,5 @@ cwbref BREF VSS 2f
 cweref EREF VSS 2f
 cwibias IBIAS VSS 5f
 cwgate NGATE VSS 10f
+cwclamp clampmid VSS 1f
 .ends bias_dac
