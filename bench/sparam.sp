@@ -61,6 +61,9 @@ let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
 let mu_cal = vecmin(mu)
 set mu_cal = "$&mu_cal"
+.include bench/mu_where.inc
+set mu_cal_freq = "$&mu_freq_ghz"
+set mu_cal_band = "$&mu_band"
 let s21_db = -999
 let s11_db = -999
 let s22_db = -999
@@ -84,13 +87,22 @@ sp dec 40 0.1G 10G
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
 let mu_63 = vecmin(mu)
+.include bench/mu_where.inc
 let mu_min = mu_63
+let mu_min_freq_ghz = mu_freq_ghz
 if $mu_cal < mu_63
   let mu_min = $mu_cal
+  let mu_min_freq_ghz = $mu_cal_freq
+end
+let mu_band_min = mu_band
+if $mu_cal_band < mu_band
+  let mu_band_min = $mu_cal_band
 end
 echo "mu_cal = $mu_cal"
 echo "mu_63 = $&mu_63"
 echo "mu_min = $&mu_min"
+echo "mu_min_freq_ghz = $&mu_min_freq_ghz"
+echo "mu_band_min = $&mu_band_min"
 
 if $failed > 0
   echo "error: sparam bench failed"
