@@ -1,6 +1,6 @@
 * Tiara-bias test board
 
-.subckt board RFSRC RFIN RFOUT RFLOAD VCC VCCPA VSS VDD_LOGIC IBIAS IREF ramp=0 iref=100u ibias=10u probe=0
+.subckt board RFSRC RFIN RFOUT RFLOAD VCC VCCPA VSS VDD_LOGIC IBIAS IREF ramp=0 tramp=0.5u iref=100u ibias=10u probe=0
 + lin=6.1n cin=0.5p lchoke=10n cout=0.74p lout=3.7n
 
 * Ground return
@@ -27,11 +27,11 @@ Rout_loss out_l out_dc {6.2832*2.4e9*lout/30}
 Cblock out_dc RFLOAD 100p
 
 * Supplies
-Vvcc vcc_src 0 DC {vdd} PWL(0 {vdd*(1-ramp)} 0.5u {vdd})
+Vvcc vcc_src 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
 Rvcc vcc_src vcc_board 0.1
 Cvcc vcc_board 0 100n
 Vicc vcc_board VCC DC 0
-Vlogic logic_src 0 DC {vdd_logic} PWL(0 {vdd_logic*(1-ramp)} 0.5u {vdd_logic})
+Vlogic logic_src 0 DC {vdd_logic} PWL(0 {vdd_logic*(1-ramp)} {tramp} {vdd_logic})
 Rlogic logic_src logic_board 0.1
 Clogic logic_board 0 100n
 Vilogic logic_board VDD_LOGIC DC 0

@@ -4,6 +4,8 @@
 .include bench/board.spice
 
 .param iref_value=100u
+.param ibias_value=10u
+.param ramp_time=0.5u
 .param tone_dbm=-25
 .param f0=2.4e9
 .param t_release=1.25u
@@ -12,11 +14,14 @@
 .param tone_emf={2*sqrt(2*50*1e-3*pwr(10, tone_dbm/10))}
 .csparam logic_level={vdd_logic}
 .csparam iref_level={iref_value}
+* The target is IREF x Rref / Rsense, with Rref and Rsense 100 to 1 by construction. With IREF open it stays at 10 mA.
+.csparam iq_target={iref_value > 0 ? 100*iref_value : 10m}
 
 * IP and board
 xdut RFIN RFOUT VCC VCCPA VSS VDD_LOGIC IBIAS IREF
 + code5 code4 code3 code2 code1 code0 CLK en CMP tiara_bias
 xboard RFSRC RFIN RFOUT RFLOAD VCC VCCPA VSS VDD_LOGIC IBIAS IREF board ramp=1 iref={iref_value}
++ ibias={ibias_value} tramp={ramp_time}
 
 * RF source and load
 * The tone starts once Iq has been read, so the search runs without drive.
@@ -93,11 +98,12 @@ let search_cycles = floor((t_done - t_first_edge)/500n + 1e-3) + 1
 * Print the figures
 let done = done_level gt half
 let fault = fault_level gt half
-let iq_error_pct = (iq_after/10m - 1)*100
-let iq_error_before_pct = (iq_before/10m - 1)*100
+let iq_error_pct = (iq_after/iq_target - 1)*100
+let iq_error_before_pct = (iq_before/iq_target - 1)*100
+let iq_target_ma = 1000*iq_target
 let i_rref_ua = (iref_level + v_iref/300e6)*1e6
 print done fault code search_cycles
-print iq_error_pct iq_error_before_pct i_rref_ua
+print iq_error_pct iq_error_before_pct i_rref_ua iq_target_ma
 
 * Keep the tone for the post script
 let v_load = v(rfload)
