@@ -135,3 +135,109 @@ the fault, or says plainly that the part is not built yet.
        behind the comparator).
      - The project row comparator_hold. The flow's input timing of cmp comes
        with the OpenROAD flow, which is not built yet.
+   * - 10
+     - A circuit fault in a drawn core is invisible
+     - blocker
+     - Once pa_output has its layout key every bench simulates the extracted
+       GDS, so a patch that deletes the VCASC bypass from the schematic alone
+       leaves the 9.6 pF in the simulated circuit and no row moves.
+     - A fault in a drawn core patches its layout script and its schematic
+       together, with ``build = "make layout"``. A fault in a block that stays
+       schematic patches the schematic.
+     - The faults check of signoff on the extracted run. STATUS_10
+   * - 11
+     - The VCASC bypass MIM breaks DRC
+     - major
+     - XCCASC was 80 um by 80 um (6400 um2), above the 5625 um2 that MIM.g
+       allows a MIM device. The PCell draws it without complaint.
+     - Two MIMs in parallel in the schematic and the layout, which LVS merges.
+     - STATUS_11
+   * - 12
+     - The calibration undoes the planned model fault
+     - major
+     - One emitter unit left out of the bias reference makes Iq 10% low at
+       code 32, but the search ends about 7 codes higher and every trim search
+       in the decks restores 10 mA, so no row fails.
+     - The model fault is a slip that calibration can't undo and that a row
+       reads, such as Rref one unit short or a wrong driver feedback resistor.
+     - Not built yet. The model and its fault are on signoff/pending.
+   * - 13
+     - CI time is about twice the plan's estimate
+     - major
+     - Measured run times give about 118 CPU-minutes, and with the faults last
+       and the configurations one after another CI takes 30 to 33 minutes.
+     - The configurations of signoff/ run side by side, every fault aims at a
+       short bench, and the run times are measured again on the extracted
+       netlists before more is added.
+     - The CI time recorded in README.md after each whole run.
+   * - 14
+     - The model leaves out the driver's compression
+     - major
+     - The driver already compresses 0.31 to 0.41 dB at the output P1dB
+       drive, so a model with a linear driver reads P1dB about 0.75 dB high.
+     - The model cascades the driver's AM-AM from a stepped-drive block run of
+       pa_driver loaded by pa_output's input.
+     - Not built yet. The model_p1db row is on signoff/pending.
+   * - R3-1
+     - mu_min says little about the amplifier
+     - major
+     - mu's least value sits at 10 GHz at every corner, where the board's
+       low-pass matches make the two-port nearly lossless, so it reads about
+       1.008 whatever the amplifier does.
+     - The sparam bench prints where mu is least (mu_min_freq_ghz) and mu's
+       least value from 1 to 5 GHz (mu_band_min). The ground-loop and kick
+       rows carry the stability argument.
+     - The sparam bench's printout; the rows ground_loop,
+       ground_loop_crossing and kick_decay. STATUS_R31
+   * - R3-2
+     - The first operating point fails at slow transistors with fast passives
+     - major
+     - At slow HBT and MOS with fast resistors and MIMs, -40 C and 3.0 V, the
+       sparam deck's first operating point converged only by the transient
+       fallback. The IBIAS pin had no path while VCC was low and flew to
+       14.2 V.
+     - Two stacked diode-connected NMOS from IBIAS to the DAC's gate line
+       (doc/notes/ibias_pin_runaway.md).
+     - bench/startup.sp at that crossing, which shows the start-up of each
+       self-biased block from a supply ramp, and the crossing runs of
+       ``make crossings`` (doc/crossings.md).
+   * - R3-3
+     - Iq drifts after calibration
+     - minor
+     - The code is held after DONE while the temperature moves. It read -3.4%
+       to +3.2% over -40 to 105 C at tt on the schematic.
+     - None in the circuit. The drift is recorded so that a user knows it.
+     - bench/drift.sp, run by ``make crossings`` (doc/crossings.md).
+   * - R3-4
+     - The calibrated error sits half a step low
+     - major
+     - The search keeps the largest code at or below the target, so over 20
+       samples the error ran from -1.73% to +0.24% with a mean of -0.82%.
+     - STATUS_R34_FIX
+     - STATUS_R34
+   * - R3-5
+     - The driver's bias follows the supply and the resistor corners
+     - major
+     - The collector resistor to VCC let the driver current run from 3.4 mA
+       (slow, 105 C, 3.0 V) to 8.6 mA (fast, -40 C, 3.6 V), which gave OP1dB
+       5.58 dBm and 0.63 dB of driver compression at the slow-hot crossing and
+       89.4 mW at the fast-cold one.
+     - STATUS_R35_FIX
+     - STATUS_R35
+   * - R3-6
+     - The main job takes 11 minutes
+     - minor
+     - ``make calibration`` also ran the 20 mismatch samples of the rows that
+       name samples, 79 CPU-minutes from a fresh clone.
+     - It passes ``--samples 0``, and the samples are left to
+       ``make mismatch`` and CI.
+     - The Makefile target.
+   * - R3-7
+     - Reasons and names in the comparator netlist
+     - minor
+     - sense_comparator gave no reason beside its devices and used another case
+       convention than the RF blocks. A co-simulation check deck named the kit
+       by an absolute path.
+     - Every comparator device has its reason on its line, instances are upper
+       case and inner nets lower case, and the unused check deck was removed.
+     - comparator_offset and comparator_hold at tt, unchanged.
