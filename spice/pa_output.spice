@@ -57,7 +57,10 @@ XCD divtop VSS cap_cmim w=60u l=60u         ; 5.4 pF, keeps the follower output 
 XQF VCC divtop VCASC VSS npn13G2 Nx=4       ; 2.6 mA, 12 ohm output
 * The pull-down sets the sink capability, because avalanche turns the cascode base current outward.
 XRPD VCASC VSS VSS rppd w=2u l=5u           ; 680 ohm, sinks 2.1 mA at 3.0 V and -40 C
-XCCASC VCASC VSS cap_cmim w=80u l=80u       ; 9.6 pF, VCASC below 22 ohm from 0.1 to 10 GHz
+* The bypass is two MIMs, because the kit allows at most 5625 um2 a MIM. Their top plates are on VSS, so that
+* the bottom plates reach the cascode bases in Metal5.
+XCCASC1 VSS VCASC cap_cmim w=117u l=27.3u   ; 4.8 pF, with XCCASC2 VCASC below 22 ohm from 0.1 to 10 GHz
+XCCASC2 VSS VCASC cap_cmim w=117u l=27.3u   ; 4.8 pF
 
 * Output snubber
 * Return the snubber to VCC, because a return to VSS couples RFOUT into the ground return.
@@ -70,37 +73,5 @@ XCSN snub VCC cap_cmim w=11.5u l=11.5u      ; 0.2 pF, the rest of the shunt C is
 * ground-return loop crosses zero phase lower in frequency, where its return ratio is small.
 XRSV VCC vsnub VSS rsil w=2u l=18.9u        ; 70 ohm
 XCSV vsnub VSS cap_cmim w=52u l=52u         ; 4 pF, resistive above 1 GHz
-
-* Estimated wire loads
-CW1 c1 VSS 2f
-CW2 c2 VSS 2f
-CW3 c3 VSS 2f
-CW4 c4 VSS 2f
-CW5 c5 VSS 2f
-CW6 c6 VSS 2f
-CW7 c7 VSS 2f
-CW8 c8 VSS 2f
-CWB1 b1 VSS 1f
-CWB2 b2 VSS 1f
-CWB3 b3 VSS 1f
-CWB4 b4 VSS 1f
-CWB5 b5 VSS 1f
-CWB6 b6 VSS 1f
-CWB7 b7 VSS 1f
-CWB8 b8 VSS 1f
-CWE1 e1 VSS 1f
-CWE2 e2 VSS 1f
-CWE3 e3 VSS 1f
-CWE4 e4 VSS 1f
-CWE5 e5 VSS 1f
-CWE6 e6 VSS 1f
-CWE7 e7 VSS 1f
-CWE8 e8 VSS 1f
-CWCASC VCASC VSS 10f
-CWDT divtop VSS 3f
-CWDM divmid VSS 2f
-CWDL divlow VSS 2f
-CWSN snub VSS 2f
-CWSV vsnub VSS 2f
 
 .ends pa_output

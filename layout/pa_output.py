@@ -1,0 +1,314 @@
+# PA output stage layout
+
+import os
+import sys
+
+KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path.append(KLAYOUT_TECH + "/python")
+sys.path.append(KLAYOUT_TECH + "/python/pycell4klayout-api/source/python")
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+FIXED_CELLS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_output.gds"
+
+METAL = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
+STACK = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+# via layer, size, space, enclosure by the metals on both sides
+VIA = {
+    "M1": ((19, 0), 0.19, 0.29, 0.06),
+    "M2": ((29, 0), 0.19, 0.29, 0.06),
+    "M3": ((49, 0), 0.19, 0.29, 0.06),
+    "M4": ((66, 0), 0.19, 0.29, 0.06),
+    "M5": ((125, 0), 0.42, 0.42, 0.42),
+    "TM1": ((133, 0), 0.9, 1.06, 0.5),
+}
+PIN = {name: (layer, 2) for name, (layer, _) in METAL.items()}
+TEXT = {name: (layer, 25) for name, (layer, _) in METAL.items()}
+
+GRID = 0.005
+UNITS = 8
+PITCH = 30.0
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pa_output")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(metal, x1, y1, x2, y2, purpose=None):
+    layer = METAL[metal] if purpose is None else purpose
+    top.shapes(layout.layer(*layer)).insert(
+        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def via_array(lower, x1, y1, x2, y2, inset_x=None, inset_y=None):
+    layer, size, space, enclosure = VIA[lower]
+    inset_x = enclosure if inset_x is None else inset_x
+    inset_y = enclosure if inset_y is None else inset_y
+    columns = max(1, int((x2 - x1 - 2 * inset_x + space) / (size + space)))
+    rows = max(1, int((y2 - y1 - 2 * inset_y + space) / (size + space)))
+    left = snap((x1 + x2 - columns * (size + space) + space) / 2)
+    bottom = snap((y1 + y2 - rows * (size + space) + space) / 2)
+    shapes = top.shapes(layout.layer(*layer))
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * (size + space)
+            y = bottom + row * (size + space)
+            shapes.insert(pya.DBox(snap(x), snap(y), snap(x + size), snap(y + size)))
+
+
+def stack(lower, upper, x1, y1, x2, y2):
+    first, last = STACK.index(lower), STACK.index(upper)
+    for metal in STACK[first:last + 1]:
+        box(metal, x1, y1, x2, y2)
+    for metal in STACK[first:last]:
+        via_array(metal, x1, y1, x2, y2)
+
+
+def label(metal, text, x, y, port=False):
+    layer = PIN[metal] if port else TEXT[metal]
+    if port:
+        box(metal, x - 0.5, y - 0.5, x + 0.5, y + 0.5, purpose=layer)
+    top.shapes(layout.layer(*layer)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def pcell(name, **parameters):
+    return layout.create_cell(name, "SG13_dev", {key: f"{value}u" for key, value in parameters.items()})
+
+
+# Take the fixed npn13G2 cell, because the kit's npn generator draws what its DRC deck refuses
+library = pya.Layout()
+library.read(FIXED_CELLS)
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(library.cell("npn13G2"))
+
+
+# npn13G2 pins, relative to the cell origin
+def npn_cell(x, y):
+    place(npn, x, y)
+    return {"E": (x - 0.925, y - 0.77, x + 0.925, y + 0.785),
+            "B": (x - 0.965, y - 1.26, x + 0.975, y - 1.01),
+            "C": (x - 0.975, y + 1.01, x + 0.975, y + 1.26)}
+
+
+def strip_vias(x, y1, y2):
+    # one via row on a 0.25 um strip, enclosed by 0.03 um across it
+    via_array("M1", x - 0.8, y1, x + 0.8, y2, inset_y=0.02)
+
+
+# Devices, each created once
+emitter_resistor = pcell("rsil", w=2, l=17.2)
+ballast_resistor = pcell("rppd", w=1, l=7.5)
+coupling_cap = pcell("cmim", w=26, l=26)
+cascode_bypass = pcell("cmim", w=117, l=27.3)
+divider_top = pcell("rppd", w=1, l=12.9)
+divider_low = pcell("rppd", w=1, l=19.4)
+divider_cap = pcell("cmim", w=60, l=60)
+pulldown = pcell("rppd", w=2, l=5)
+snubber_resistor = pcell("rsil", w=4, l=44.6)
+snubber_cap = pcell("cmim", w=11.5, l=11.5)
+bypass_resistor = pcell("rsil", w=2, l=18.9)
+bypass_cap = pcell("cmim", w=52, l=52)
+tap = pcell("ptap1", w=1, l=1)
+
+# Floor plan heights
+VSS_BAR = (46.0, 54.0)
+VBIAS_BUS = (56.0, 57.5)
+Y_CE = 76.6
+Y_CASCODE = 114.0
+MIM_ROW = 16.0
+BYPASS_ROW = 82.1
+OUT_BAR = (114.5, 120.5)
+VCC_BAR = (124.0, 128.0)
+RIGHT = 414.0
+LEFT = -18.0
+
+# Draw one unit eight times
+for unit in range(UNITS):
+    x0 = unit * PITCH
+    xa, xb = x0, x0 + 7.7
+    n = unit + 1
+
+    # Common-emitter pair and its cascode pair
+    ce = [npn_cell(x, Y_CE) for x in (xa, xb)]
+    cascode = [npn_cell(x, Y_CASCODE) for x in (xa, xb)]
+
+    # Emitters join and return through the emitter resistor to the VSS bar
+    box("M2", xa - 0.925, Y_CE - 0.77, xb + 0.925, Y_CE + 0.785)
+    place(emitter_resistor, x0 + 2.85, 55.0)
+    box("M1", x0 + 2.87, 72.27, x0 + 4.83, 73.0)
+    via_array("M1", x0 + 2.87, 72.27, x0 + 4.83, 73.0, inset_y=0.03)
+    box("M2", x0 + 2.85, 72.27, x0 + 4.85, Y_CE + 0.785)
+    box("M1", x0 + 2.87, VSS_BAR[1] - 0.5, x0 + 4.83, 54.93)
+    label("M2", f"e{n}", x0 + 3.85, 74.0)
+
+    # Bases, ballast resistor from VBIAS and coupling MIM
+    box("M1", x0 - 7.2, Y_CE - 2.2, xb + 0.975, Y_CE - 1.01)
+    place(ballast_resistor, x0 - 7.2, 60.0)
+    box("M1", x0 - 7.18, VBIAS_BUS[0], x0 - 6.22, 59.87)
+    stack("M1", "M3", x0 - 7.2, VBIAS_BUS[0], x0 - 6.2, VBIAS_BUS[1])
+    box("M1", x0 - 7.18, 67.63, x0 - 6.22, Y_CE - 1.01)
+    place(coupling_cap, x0 - 11.1, MIM_ROW)
+    box("M5", x0 - 4.9, MIM_ROW + 26.0, x0 - 3.9, Y_CE - 1.01)
+    stack("M1", "M5", x0 - 4.9, Y_CE - 2.2, x0 - 3.9, Y_CE - 1.01)
+
+    # Collectors feed the cascode emitters
+    for device in ce:
+        x = device["C"][0] + 0.975
+        strip_vias(x, *device["C"][1::2])
+        box("M2", x - 0.925, Y_CE + 1.035, x + 0.925, Y_CASCODE)
+    box("M2", xa - 0.925, Y_CE + 3.95, xb + 0.925, Y_CE + 4.75)
+    label("M2", f"c{n}", xa, Y_CE + 4.35)
+
+    # Cascode collectors rise to the OUT bar
+    for device in cascode:
+        x = device["C"][0] + 0.975
+        strip_vias(x, *device["C"][1::2])
+        stack("M2", "M5", x - 0.925, Y_CASCODE + 1.035, x + 0.925, Y_CASCODE + 3.3)
+        via_array("M5", x - 0.925, Y_CASCODE + 1.035, x + 0.925, Y_CASCODE + 3.3)
+        via_array("TM1", x - 1.2, Y_CASCODE + 1.0, x + 1.2, Y_CASCODE + 3.4)
+
+    # Cascode bases reach the bypass plate in the gap between units
+    stack("M1", "M5", x0 + 12.5, Y_CASCODE - 2.2, x0 + 14.5, Y_CASCODE - 1.01)
+    box("M5", x0 + 12.5, BYPASS_ROW, x0 + 14.5, Y_CASCODE - 1.01)
+
+# Cascode base line, OUT bars
+box("M1", -3.35, Y_CASCODE - 2.2, (UNITS - 1) * PITCH + 14.5, Y_CASCODE - 1.01)
+label("M1", "VCASC", 13.5, Y_CASCODE - 1.6)
+box("TM1", -3.0, Y_CASCODE + 1.0, (UNITS - 1) * PITCH + 11.0, Y_CASCODE + 3.4)
+box("TM2", -3.0, OUT_BAR[0], RIGHT, OUT_BAR[1])
+label("TM2", "OUT", RIGHT - 2.0, sum(OUT_BAR) / 2, port=True)
+
+# VSS bar with substrate taps
+box("M1", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
+box("M2", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
+via_array("M1", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
+for index in range(21):
+    place(tap, LEFT + 2.0 + 20.0 * index, VSS_BAR[0] + 1.0)
+MIDDLE = (UNITS - 1) * PITCH / 2 + 1.9
+label("M2", "VSS", MIDDLE, sum(VSS_BAR) / 2, port=True)
+
+# VBIAS bus
+box("M3", LEFT, VBIAS_BUS[0], (UNITS - 1) * PITCH - 6.2, VBIAS_BUS[1])
+label("M3", "VBIAS", LEFT + 1.0, sum(VBIAS_BUS) / 2, port=True)
+
+# IN trunk, a balanced tree from the middle to the eight coupling MIMs
+leaves = [unit * PITCH + 1.9 for unit in range(UNITS)]
+box("TM2", MIDDLE - 1.5, 0.0, MIDDLE + 1.5, 5.0)
+box("TM2", MIDDLE - 2 * PITCH - 1.5, 2.0, MIDDLE + 2 * PITCH + 1.5, 5.0)
+for side in (-1, 1):
+    branch = MIDDLE + side * 2 * PITCH
+    box("TM2", branch - 1.5, 2.0, branch + 1.5, 10.0)
+    box("TM2", branch - PITCH - 1.5, 7.0, branch + PITCH + 1.5, 10.0)
+    for twig in (branch - PITCH, branch + PITCH):
+        box("TM2", twig - 1.5, 7.0, twig + 1.5, 15.0)
+        box("TM2", twig - PITCH / 2 - 1.5, 12.0, twig + PITCH / 2 + 1.5, 15.0)
+for leaf in leaves:
+    box("TM2", leaf - 1.5, 12.0, leaf + 1.5, 22.0)
+    via_array("TM1", leaf - 1.5, MIM_ROW + 0.9, leaf + 1.5, 22.0)
+label("TM2", "IN", MIDDLE, 1.0, port=True)
+
+# Cascode bypass, two MIMs along the cascode bases with the top plates to VSS
+place(cascode_bypass, -10.6, BYPASS_ROW)
+place(cascode_bypass, 107.4, BYPASS_ROW)
+box("TM2", 100.0, 100.0, 114.0, 108.0)
+via_array("TM1", 101.0, 100.0, 105.5, 108.0)
+via_array("TM1", 108.5, 100.0, 113.0, 108.0)
+box("TM2", LEFT + 2.0, 100.0, -6.6, 108.0)
+via_array("TM1", -9.6, 100.0, -6.6, 108.0)
+box("TM2", LEFT + 2.0, VSS_BAR[0], LEFT + 5.0, 108.0)
+stack("M2", "TM2", LEFT + 2.0, VSS_BAR[0], LEFT + 5.0, VSS_BAR[1])
+
+# Follower, four cells in parallel
+Y_FOLLOWER = 96.0
+follower = [npn_cell(238.0 + 7.7 * index, Y_FOLLOWER) for index in range(4)]
+box("M2", 226.0, Y_FOLLOWER - 0.77, 262.025, Y_FOLLOWER + 0.785)
+stack("M2", "M5", 226.2, Y_FOLLOWER - 0.77, 229.8, Y_FOLLOWER + 0.785)
+box("M5", 223.0, Y_FOLLOWER - 0.77, 229.8, Y_FOLLOWER + 0.785)
+box("M1", 234.65, Y_FOLLOWER - 2.2, 268.6, Y_FOLLOWER - 1.01)
+box("M1", 234.65, Y_FOLLOWER + 1.01, 266.0, Y_FOLLOWER + 2.2)
+box("M1", 264.5, Y_FOLLOWER + 1.01, 266.0, VCC_BAR[1])
+stack("M1", "M3", 264.5, VCC_BAR[0], 266.0, VCC_BAR[1])
+
+# Pull-down from VCASC
+place(pulldown, 227.0, 60.0)
+box("M1", 227.02, VSS_BAR[1] - 0.5, 228.98, 59.87)
+box("M1", 227.02, 65.13, 228.98, 66.8)
+stack("M1", "M5", 227.0, 65.5, 229.0, 66.8)
+box("M5", 227.0, 65.5, 229.0, Y_FOLLOWER + 0.785)
+
+# Divider diodes and resistors
+low_diode = npn_cell(238.0, 64.0)
+top_diode = npn_cell(238.0, 83.0)
+# Leave base and collector straight out and join them away from the cell, because Magic hangs on
+# a capacitance of inf when the short runs beside the collector strip.
+for y, bottom, height in ((64.0, 57.4, 69.0), (83.0, 78.5, Y_FOLLOWER - 1.01)):
+    box("M1", 237.1, y - 5.0, 238.9, y - 1.01)
+    box("M1", 237.1, y - 5.0, 243.0, y - 4.0)
+    box("M1", 237.1, y + 1.02, 238.9, y + 5.5)
+    box("M1", 237.1, y + 4.5, 243.0, y + 5.5)
+    box("M1", 242.0, bottom, 243.0, height)
+box("M2", 237.075, VSS_BAR[1], 238.925, low_diode["E"][3])
+place(divider_low, 246.0, 58.0)
+box("M1", 242.0, 57.4, 246.98, 57.87)
+box("M2", top_diode["E"][2], top_diode["E"][1], 247.0, top_diode["E"][3])
+box("M2", 246.0, 77.53, 247.0, top_diode["E"][3])
+box("M1", 246.02, 77.53, 246.98, 78.3)
+via_array("M1", 246.02, 77.53, 246.98, 78.3)
+place(divider_top, 252.0, 62.0)
+box("M1", 252.02, 75.03, 252.98, Y_FOLLOWER - 1.01)
+box("M1", 252.02, 61.0, 259.5, 61.87)
+stack("M1", "M3", 258.5, 61.0, 259.5, 61.87)
+box("M3", 258.5, 61.0, 259.5, VCC_BAR[1])
+
+# Divider bypass MIM, top plate on divtop
+place(divider_cap, 270.0, 50.0)
+stack("M1", "TM2", 266.0, 92.0, 268.6, Y_FOLLOWER - 1.01)
+box("TM2", 266.0, 91.0, 276.0, 97.0)
+via_array("TM1", 271.0, 91.0, 276.0, 97.0)
+stack("M2", "M5", 272.0, 49.4, 326.0, VSS_BAR[1])
+
+# VCC bar
+box("M3", 231.0, VCC_BAR[0], RIGHT, VCC_BAR[1])
+label("M3", "VCC", RIGHT - 2.0, sum(VCC_BAR) / 2, port=True)
+
+# Supply bypass, damped by its series resistor
+place(bypass_cap, 336.0, 40.0)
+stack("M2", "M5", 340.0, VSS_BAR[0], 384.0, VSS_BAR[1])
+place(bypass_resistor, 400.0, 80.0)
+box("M1", 400.02, 98.97, 401.98, VCC_BAR[1])
+stack("M1", "M3", 400.0, VCC_BAR[0], 402.0, VCC_BAR[1])
+box("TM2", 384.6, 75.0, 402.0, 79.9)
+via_array("TM1", 384.6, 75.0, 387.0, 79.9)
+stack("M1", "TM2", 398.5, 75.0, 402.0, 79.9)
+box("M1", 400.02, 75.0, 401.98, 79.93)
+
+# Output snubber, returned to VCC
+place(snubber_resistor, 392.0, 66.0)
+box("M1", 392.02, 110.67, 395.98, 113.5)
+stack("M1", "TM2", 392.0, 110.7, 396.0, 113.5)
+box("TM2", 392.0, 110.7, 396.0, OUT_BAR[0] + 0.5)
+place(snubber_cap, 400.0, 56.0)
+box("M1", 392.02, 62.0, 398.7, 65.93)
+stack("M1", "TM2", 394.4, 62.0, 396.5, 65.93)
+box("TM2", 394.4, 61.0, 411.0, 65.93)
+via_array("TM1", 401.0, 61.0, 411.0, 65.93)
+box("M5", 404.0, 66.0, 408.0, VCC_BAR[1])
+stack("M3", "M5", 404.0, VCC_BAR[0], 408.0, VCC_BAR[1])
+
+# Write the GDS without PCell context, so that every tool reads plain cells
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(OUTPUT, options)
+print(f"pa_output: wrote {OUTPUT}")
