@@ -2,10 +2,12 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
 
-.PHONY: all rtl test schedule signoff check calibration clean
+.PHONY: all rtl test schedule signoff check calibration layout layout-pictures clean
 
 all: rtl
 
@@ -24,12 +26,29 @@ schedule:
 	$(PYTHON) tools/schedule.py --f0 2.4e9 --first-dbm=-30 --last-dbm=-4 --step-db 1 --periods 20 \
 		--hold-dbm=-14,-13,-12,-11,-10,-9,-8,-7,-6,-5 --hold-periods 120 --out bench/compression
 
+# Draw the RF cores
+LAYOUTS := $(BUILD)/gds/pa_output.gds
+
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.py | $(BUILD)/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
+
+$(BUILD)/gds:
+	mkdir -p $@
+
+# Render the core pictures for the documents
+layout-pictures: doc/pa_output.png
+
+doc/pa_output.png: $(BUILD)/gds/pa_output.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # Run the measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Run every sign-off configuration; OPEN passes only while each miss is on signoff/pending
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		name=$$(basename $$config .toml); \
@@ -42,11 +61,11 @@ signoff: rtl
 	exit $$status
 
 # Build, test and sign off, as CI does
-check: rtl test signoff
+check: rtl layout test signoff
 
 # Calibrate the whole circuit at the typical corner and print its figures
 calibration: rtl
 	signoff sim signoff/tiara.toml calibration --corner tt
 
 clean:
-	rm -f $(BUILD)/cal_sar.vvp
+	rm -f $(BUILD)/cal_sar.vvp $(LAYOUTS)

@@ -17,10 +17,11 @@ Vvcc vcc_src 0 DC {vdd}
 Rvcc vcc_src vcc_board 0.1
 Cvcc vcc_board 0 100n
 
-* Choke, Iq ammeter and 100 ohm load
+* Board choke with Q = 30, Iq ammeter and 100 ohm load
+* The choke is the board's 10 nH, which tunes out the shunt capacitance at OUT as the board match does.
 Viq vcc_board choke_top DC 0
-Lchoke choke_top choke_r 1u
-Rchoke choke_r out 0.5
+Lchoke choke_top choke_r 10n
+Rchoke choke_r out 5.03
 Cblock out load 100p
 Rload load 0 100
 

@@ -154,6 +154,7 @@ for unit in range(UNITS):
 
     # Bases, ballast resistor from VBIAS and coupling MIM
     box("M1", x0 - 7.2, Y_CE - 2.2, xb + 0.975, Y_CE - 1.01)
+    label("M1", f"b{n}", x0 - 5.5, Y_CE - 1.6)
     place(ballast_resistor, x0 - 7.2, 60.0)
     box("M1", x0 - 7.18, VBIAS_BUS[0], x0 - 6.22, 59.87)
     stack("M1", "M3", x0 - 7.2, VBIAS_BUS[0], x0 - 6.2, VBIAS_BUS[1])
