@@ -47,13 +47,23 @@ doc/pa_output.png: $(BUILD)/gds/pa_output.gds layout/picture.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Run every sign-off configuration; OPEN passes only while each miss is on signoff/pending
+# Run every sign-off configuration side by side; OPEN passes only while each miss is on signoff/pending
+# The whole-circuit configuration takes all but one core per drawn-core configuration.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout
-	@status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@cores=$$(nproc); others=$$(( $(words $(CONFIGS)) - 1 )); main=$$(( cores - others )); \
+	[ $$main -ge 1 ] || main=1; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); jobs=1; [ $$name = tiara ] && jobs=$$main; \
+		echo "signoff run -j $$jobs $$config"; \
+		signoff run -j $$jobs $$config > $(BUILD)/signoff-$$name.log 2>&1 & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "signoff run $$config"; \
-		signoff run -j $$(nproc) $$config | tee $(BUILD)/signoff-$$name.log; \
+		echo "=== $$config"; cat $(BUILD)/signoff-$$name.log; \
 		verdict=$$(tail -n 1 $(BUILD)/signoff-$$name.log); \
 		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1 ;; esac; \
 	done; \
@@ -65,7 +75,7 @@ check: rtl layout test signoff
 
 # Calibrate the whole circuit at the typical corner and print its figures
 calibration: rtl
-	signoff sim signoff/tiara.toml calibration --corner tt
+	signoff sim signoff/tiara.toml calibration --corner tt --samples 0
 
 clean:
 	rm -f $(BUILD)/cal_sar.vvp $(LAYOUTS)
