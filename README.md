@@ -29,7 +29,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 | Block | File | Function |
 |---|---|---|
 | pa_driver | spice/pa_driver.spice | npn13G2 common-emitter stage with emitter degeneration, collector-feedback bias and RC shunt feedback, input DC block |
-| pa_output | spice/pa_output.spice | 8 separate npn13G2 cells with 64 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current |
+| pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 64 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
 | bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |
 | cal_sar | rtl/cal_sar.sv | 7-cycle binary search from code 32, FAULT when the search ends at code 0 or 63 |
@@ -93,6 +93,8 @@ Every figure below comes from one whole run of `signoff run signoff/tiara.toml` 
 | iq_settling | at most 0.5 | 0.35787 | % | ff_hot | 0.105 to 0.35787 | met |
 | comparator_hold | at most 0 | 0 |  | tt | 0 to 0 | met |
 
+pa_output has been drawn since that run, and every row of tiara.toml is now judged with it extracted (capacitance only). No whole run with the extracted core is recorded in this table yet. At tt, `signoff sim signoff/tiara.toml sparam groundloop kick --corner tt` with pa_output extracted gave S21 17.33 to 17.86 dB and S11 -17.05 to -17.99 dB over -40, 27 and 105 C, mu_min 1.0085, ground_loop 0.414, ground_loop_crossing 0.193 and kick_decay 1.13e-6, and `signoff sim signoff/tiara.toml compression --corner tt` gave OP1dB 8.41 dBm (8.61 dBm on the schematic without wire-load estimates), power 66.7 mW and HD2 -33.2 dBc. One compression run on the extracted core took about 11 to 13 minutes on one core. `signoff run signoff/pa_output.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, the output_gm row (54.1 to 61.8 mS over the three corners, extracted) and the planted layout fault caught by LVS.
+
 The second harmonic misses its stretch target, which gates nothing. The logic and model rows stand open on signoff/pending until their benches are built.
 
 ## Tools and set-up
@@ -106,14 +108,16 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | builds cal_sar for d_cosim |
 | IHP SG13G2 PDK under $PDK_ROOT | device models and the kit's logic cells |
 | Python 3 with numpy and pytest | the measurement code in tools/ and its tests |
+| KLayout's Python module ($PYTHON_EXE) | draws the RF cores from the kit's fixed npn13G2 cell and its PCells (`make layout`) and renders their pictures |
+| Magic and Netgen | used by `signoff` to extract and compare the drawn cores |
 
-On a fresh machine, two commands do everything. The first runs the main job, the whole circuit calibrating itself at the typical corner and printing its figures:
+On a fresh machine, two commands do everything. The first runs the main job, the whole circuit calibrating itself at the typical corner and printing its figures, without mismatch samples:
 
 ```
 make calibration
 ```
 
-The second passes the tests as CI does: it builds cal_sar, runs the measurement tests and runs `signoff run` on every configuration in signoff/, and fails unless each verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`:
+The second passes the tests as CI does: it builds cal_sar, draws the cores, runs the measurement tests and runs `signoff run` on every configuration in signoff/ side by side (tiara.toml on all cores but one for each other configuration), and fails unless each verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`:
 
 ```
 make check
@@ -136,6 +140,9 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | comparator_offset | bench/comparator_offset.sp | the comparator's own input offset, by bisection |
 | comparator_hold | bench/comparator_hold.sp | decisions that are wrong or do not hold through the rising CLK edge |
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
+| output_gm | bench/pa_output_gm.sp | pa_output alone (signoff/pa_output.toml): its transconductance at 2.4 GHz into 100 ohm with 0.3 nH in its ground |
+
+Some decks run outside CI, from bench/crossings.toml, a configuration with the crossing corners of the specification's ranges and no locked rows: bench/startup.sp (start-up of each self-biased block from a supply ramp), bench/drift.sp (Iq over -40 to 105 C with the code calibrated at 27 C held) and the calibration cases with a 50 ns supply ramp, IBIAS 20% low and high, and IREF 10% low and high. Run one of them with `signoff sim bench/crossings.toml BENCH --corner CORNER`. Their recorded runs are not made yet (signoff/pending, crossings).
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -30 to -4 dBm, with the steps from -14 to -5 dBm held for 120 periods (50 ns) so that both stages' mean currents settle before they are read. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
@@ -148,10 +155,11 @@ The calibration bench ramps the supplies from zero in 0.5 us, releases RST_N at 
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
 | bench/ | the board and the ngspice decks, and the generated compression drive |
 | rtl/ | cal_sar |
+| layout/ | one KLayout script for each drawn core (`make layout` writes build/gds/, never committed) and the picture script |
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings) and its tests |
-| signoff/ | tiara.toml, the copied tiara.limits.toml, and pending, the list of everything that is not built or not met yet |
-| doc/ | design_review.rst, notes/ with one note for each design failure met |
+| signoff/ | tiara.toml, the copied tiara.limits.toml, pa_output.toml (the drawn core on its own: DRC, LVS, its row and its layout fault), and pending, the list of everything that is not built or not met yet |
+| doc/ | design_review.rst, notes/ with one note for each design failure met, pa_output.png (made by `make layout-pictures` from the GDS) |
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the drawn RF cores, the planted faults and the datasheet are not built yet.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the drawn pa_driver core, three of the four planted faults, the datasheet, the crossing records and the 200-sample mismatch record are not built yet. pa_output is drawn and extracted, so every row of tiara.toml is judged with it extracted, while pa_driver, bias_dac and sense_comparator are still simulated as schematics with estimated wire loads.
