@@ -144,14 +144,14 @@ the fault, or says plainly that the part is not built yet.
      - A fault in a drawn core patches its layout script and its schematic
        together, with ``build = "make layout"``. A fault in a block that stays
        schematic patches the schematic.
-     - The faults check of signoff on the extracted run. STATUS_10
+     - The layout fault of pa_output (tests/faults/emitter_resistor_open.patch, build ``make layout``, caught by LVS in signoff/pa_output.toml). The circuit fault in the stability network is not built yet.
    * - 11
      - The VCASC bypass MIM breaks DRC
      - major
      - XCCASC was 80 um by 80 um (6400 um2), above the 5625 um2 that MIM.g
        allows a MIM device. The PCell draws it without complaint.
      - Two MIMs in parallel in the schematic and the layout, which LVS merges.
-     - STATUS_11
+     - DRC of pa_output in signoff/pa_output.toml (zero errors with XCCASC1 and XCCASC2 of 117 um by 27.3 um each).
    * - 12
      - The calibration undoes the planned model fault
      - major
@@ -188,7 +188,7 @@ the fault, or says plainly that the part is not built yet.
        least value from 1 to 5 GHz (mu_band_min). The ground-loop and kick
        rows carry the stability argument.
      - The sparam bench's printout; the rows ground_loop,
-       ground_loop_crossing and kick_decay. STATUS_R31
+       ground_loop_crossing and kick_decay. The rows are met at tt with pa_output extracted; a whole run at every corner with it extracted is not recorded yet.
    * - R3-2
      - The first operating point fails at slow transistors with fast passives
      - major
@@ -213,8 +213,8 @@ the fault, or says plainly that the part is not built yet.
      - major
      - The search keeps the largest code at or below the target, so over 20
        samples the error ran from -1.73% to +0.24% with a mean of -0.82%.
-     - STATUS_R34_FIX
-     - STATUS_R34
+     - Not built yet. The half-step cell is to be off while the search decides and on once it is done.
+     - Not built yet. The 200-sample record (mismatch_200) is on signoff/pending.
    * - R3-5
      - The driver's bias follows the supply and the resistor corners
      - major
@@ -222,8 +222,8 @@ the fault, or says plainly that the part is not built yet.
        (slow, 105 C, 3.0 V) to 8.6 mA (fast, -40 C, 3.6 V), which gave OP1dB
        5.58 dBm and 0.63 dB of driver compression at the slow-hot crossing and
        89.4 mW at the fast-cold one.
-     - STATUS_R35_FIX
-     - STATUS_R35
+     - Not built yet. The driver is to take a current from a mirror of IBIAS through a PMOS source, with the collector-to-base resistor still setting its Vce.
+     - Not built yet. The crossing records (crossings) are on signoff/pending.
    * - R3-6
      - The main job takes 11 minutes
      - minor
