@@ -3,9 +3,11 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
+SHELL := /bin/bash
 BUILD := build
+JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test schedule signoff check calibration clean
+.PHONY: all rtl test schedule signoff check calibration crossings mismatch clean
 
 all: rtl
 
@@ -46,7 +48,49 @@ check: rtl test signoff
 
 # Calibrate the whole circuit at the typical corner and print its figures
 calibration: rtl
-	signoff sim signoff/tiara.toml calibration --corner tt
+	signoff sim signoff/tiara.toml calibration --corner tt --samples 0 -j $(JOBS)
+
+# Crossings of process, supply and temperature, with start-up and drift at tt
+CROSSINGS ?= ss_cold_hv,ff_hot_lv,ff_cold_hv,ss_hot_lv,ss_fastrc_cold_lv,ff_slowrc_cold_hv,ff_slowrc_hot_hv
+CROSSING_BENCHES ?= compression calibration comparator_offset comparator_hold settling startup sparam groundloop kick
+STARTUP_BENCHES ?= calibration_ramp_fast calibration_ibias_low calibration_ibias_high calibration_iref_low \
+	calibration_iref_high startup drift
+
+# Run both sets, then summarise, and fail if any run failed
+crossings: rtl
+	@mkdir -p $(BUILD)/crossings
+	@status=0; logs=""; \
+	rm -f $(BUILD)/crossings/corners.log $(BUILD)/crossings/startup.log; \
+	if [ -n "$(strip $(CROSSING_BENCHES))" ]; then \
+		signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+			--out $(BUILD)/crossings/corners | tee $(BUILD)/crossings/corners.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; logs="$$logs $(BUILD)/crossings/corners.log"; \
+	fi; \
+	if [ -n "$(strip $(STARTUP_BENCHES))" ]; then \
+		signoff sim bench/crossings.toml $(STARTUP_BENCHES) --corner tt -j $(JOBS) \
+			--out $(BUILD)/crossings/startup | tee $(BUILD)/crossings/startup.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; logs="$$logs $(BUILD)/crossings/startup.log"; \
+	fi; \
+	$(PYTHON) tools/crossings.py $$logs --out $(BUILD)/crossings/summary.md || status=1; \
+	exit $$status
+
+# Calibration over mismatch samples at tt, and the comparator offset at the three corners
+MISMATCH_SAMPLES ?= 200
+OFFSET_SAMPLES ?= 20
+
+mismatch: rtl
+	@mkdir -p $(BUILD)/mismatch
+	@status=0; commit=$$(git describe --always --dirty); \
+	signoff sim signoff/tiara.toml calibration --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+		--out $(BUILD)/mismatch/calibration | tee $(BUILD)/mismatch/calibration.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	signoff sim signoff/tiara.toml comparator_offset --corner tt,ss_cold,ff_hot --samples $(OFFSET_SAMPLES) -j $(JOBS) \
+		--out $(BUILD)/mismatch/offset | tee $(BUILD)/mismatch/offset.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(PYTHON) tools/mismatch.py --calibration $(BUILD)/mismatch/calibration/spec/values.csv \
+		--offset $(BUILD)/mismatch/offset/spec/values.csv --samples $(MISMATCH_SAMPLES) \
+		--offset-samples $(OFFSET_SAMPLES) --commit $$commit --out doc/mismatch.md || status=1; \
+	exit $$status
 
 clean:
 	rm -f $(BUILD)/cal_sar.vvp
