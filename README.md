@@ -107,7 +107,7 @@ The project needs these tools on the machine:
 | IHP SG13G2 PDK under $PDK_ROOT | device models and the kit's logic cells |
 | Python 3 with numpy and pytest | the measurement code in tools/ and its tests |
 
-On a fresh machine, two commands do everything. The first runs the main job, the whole circuit calibrating itself at the typical corner and printing its figures:
+On a fresh machine, two commands do everything. The first runs the main job, the whole circuit calibrating itself at the typical corner without mismatch samples and printing its figures, in a few minutes:
 
 ```
 make calibration
@@ -121,13 +121,22 @@ make check
 
 `.ci/run` installs the Python packages if they are missing and then calls `make check`. To look at one bench at one corner while you work, use `signoff sim signoff/tiara.toml BENCH --corner tt`.
 
+Two longer records run outside CI, and each is one command:
+
+| Command | Runs | Writes |
+|---|---|---|
+| `make crossings` | every block's short benches and the compression and calibration benches at the seven crossings of bench/crossings.toml, then the start-up cases and the drift deck at tt | build/crossings/ (logs and summary.md, from tools/crossings.py), recorded by hand in doc/crossings.md |
+| `make mismatch` | the calibration bench at tt over 200 fixed-seed mismatch samples, and the comparator offset bench over 20 samples at tt, ss_cold and ff_hot | doc/mismatch.md, from tools/mismatch.py |
+
+Both take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
+
 ## Testbenches
 
 Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3 nH ground return, low-pass input and output matches with Q = 30 inductors, the choke from VCCPA with 1 nF on VCCPA, supply sources with 0.1 ohm and decoupling, and IBIAS and IREF with 300 Mohm and 1 pF beside them.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| sparam | bench/sparam.sp | S21 and S11 at 2.4 GHz, mu from 0.1 to 10 GHz at the calibrated code and code 63, the driver's Ic and Vce, VCASC and its sink current, CE Vce |
+| sparam | bench/sparam.sp | S21 and S11 at 2.4 GHz, mu from 0.1 to 10 GHz at the calibrated code and code 63 with the frequency of its least value and its least value from 1 to 5 GHz, the driver's Ic and Vce, VCASC and its sink current, CE Vce |
 | compression | bench/compression.sp, post tools/compression.py | output P1dB, peak Vce and Vcb at P1dB drive, power, HD2 3 dB below P1dB, the driver's own compression, the mean currents of every drive step |
 | calibration | bench/calibration.sp, post tools/tone.py | DONE, search cycles, Iq error before and after the search, the Rref current, gain of a -25 dBm tone |
 | calibration_iref_open | bench/calibration_iref_open.sp | FAULT with IREF open |
@@ -136,21 +145,24 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | comparator_offset | bench/comparator_offset.sp | the comparator's own input offset, by bisection |
 | comparator_hold | bench/comparator_hold.sp | decisions that are wrong or do not hold through the rising CLK edge |
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
+| startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
+| drift (crossings only) | bench/drift.sp | Iq against its 10 mA target from -40 to 105 C, with the code of a DC trim search at 27 C held |
+| calibration_ramp_fast, calibration_ibias_low, calibration_ibias_high, calibration_iref_low, calibration_iref_high (crossings only) | bench/calibration_*.sp | the calibration bench with the supplies ramped in 50 ns, IBIAS 20% low or high, or IREF 10% low or high |
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -30 to -4 dBm, with the steps from -14 to -5 dBm held for 120 periods (50 ns) so that both stages' mean currents settle before they are read. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us, releases RST_N at 1.25 us, reads Iq 0.25 us after DONE and then applies a -25 dBm tone for 20 carrier periods, at a maximum time step of 0.1 ns. In the run above one calibration run took about 2 minutes, one compression run about 5.5 minutes and one sparam point a few seconds, with eight runs in parallel.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods, at a maximum time step of 0.1 ns. In the run above one calibration run took about 2 minutes, one compression run about 5.5 minutes and one sparam point a few seconds, with eight runs in parallel.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
-| bench/ | the board and the ngspice decks, and the generated compression drive |
+| bench/ | the board and the ngspice decks, the generated compression drive, and crossings.toml, the configuration of the crossings |
 | rtl/ | cal_sar |
-| tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings) and its tests |
+| tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
 | signoff/ | tiara.toml, the copied tiara.limits.toml, and pending, the list of everything that is not built or not met yet |
-| doc/ | design_review.rst, notes/ with one note for each design failure met |
+| doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met |
 
 ## Open items
 
