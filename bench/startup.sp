@@ -60,6 +60,12 @@ echo "startup_iq_ma = $&iq_ma"
 echo "iq_settle_us = $&iq_settle_us"
 echo "ibias_peak_v = $&ibias_peak_v"
 echo "ibias_v = $&ibias_v"
+
+* Fail a block that is still moving in the last half microsecond
+if (drive_settle_us > 2.5) | (vcasc_settle_us > 2.5) | (ref_settle_us > 2.5) | (vbias_settle_us > 2.5) | (iq_settle_us > 2.5)
+  echo "error: a self-biased block has not settled by 2.5 us"
+  quit 1
+end
 quit 0
 .endc
 
