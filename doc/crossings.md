@@ -1,6 +1,6 @@
 # Crossings, start-up and drift
 
-The sign-off corners move process, supply and temperature together (tt, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 105 C). The specification also asks for each block's short benches at the crossings that its ranges allow, where a slow part meets a high supply or fast transistors meet slow passives. This file records those runs, the start-up cases at tt and the drift of Iq after calibration. Every figure here was simulated on the schematic, because no block is drawn yet.
+The sign-off corners move process, supply and temperature together (tt, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 105 C). The specification also asks for each block's short benches at the crossings that its ranges allow, where a slow part meets a high supply or fast transistors meet slow passives. This file records those runs, the start-up cases at tt and the drift of Iq after calibration. Every figure here was simulated on the schematic, because bench/crossings.toml gives no block a layout and these runs were made before pa_output was drawn.
 
 ## Corners
 
