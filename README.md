@@ -95,7 +95,7 @@ Every figure below comes from one whole run of `signoff run signoff/tiara.toml` 
 
 pa_output has been drawn since that run, and every row of tiara.toml is now judged with it extracted (capacitance only). No whole run with the extracted core is recorded in this table yet. At tt, `signoff sim signoff/tiara.toml sparam groundloop kick --corner tt` with pa_output extracted gave S21 17.33 to 17.86 dB and S11 -17.05 to -17.99 dB over -40, 27 and 105 C, mu_min 1.0085, ground_loop 0.414, ground_loop_crossing 0.193 and kick_decay 1.13e-6, and `signoff sim signoff/tiara.toml compression --corner tt` gave OP1dB 8.41 dBm (8.61 dBm on the schematic without wire-load estimates), power 66.7 mW and HD2 -33.2 dBc. One compression run on the extracted core took about 11 to 13 minutes on one core. `signoff run signoff/pa_output.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, the output_gm row (54.1 to 61.8 mS over the three corners, extracted) and the planted layout fault caught by LVS.
 
-A whole `.ci/run` on a clean clone of commit a4f9b75, with pa_output extracted, ended with SIGNOFF PASS for pa_output and SIGNOFF OPEN for tiara (23 of 31 items passed, the other 8 on signoff/pending). Its worst figures over the three corners were S21 15.57 dB, S11 -13.64 dB, mu 1.008, OP1dB 7.95 dBm, driver Vce 1.478 V, CE Vce 1.334 V, cascode Vcb 2.882 V, power 66.7 mW at tt, HD2 -33.2 dBc at tt (stretch, missed), Iq error -0.58% at the corners and -1.49% over 20 samples, 7 search cycles, function gain 15.59 dB (17.85 dB at tt), ground_loop 0.500, ground_loop_crossing 0.311, kick_decay 1.6e-6, comparator offset sigma 0.48 mV, driver compression 0.45 dB and sensed-drop settling 0.36%. The tiara configuration took 41 minutes there, on a machine that other simulations were loading at the same time, so that time is an upper bound and not a budget.
+A whole `.ci/run` on a clean clone of commit a4f9b75, with pa_output extracted, ended with SIGNOFF PASS for pa_output and SIGNOFF OPEN for tiara (23 of 31 items passed, the other 8 on signoff/pending). Its worst figures over the three corners were S21 15.57 dB, S11 -13.64 dB, mu 1.008, OP1dB 7.95 dBm, driver Vce 1.478 V, CE Vce 1.334 V, cascode Vcb 2.882 V, power 66.7 mW at tt, HD2 -33.2 dBc at tt (stretch, missed), Iq error -0.58% at the corners and -1.49% over 20 samples, 7 search cycles, function gain 15.59 dB (17.85 dB at tt), ground_loop 0.500, ground_loop_crossing 0.311, kick_decay 1.6e-6, comparator offset sigma 0.48 mV, driver compression 0.45 dB and sensed-drop settling 0.36%. The tiara configuration took 41 minutes there, while other simulations were loading the machine. A second `.ci/run` on a clean clone of commit bf8dff3, with nothing else running, ended with the same verdicts, its tiara spec check took 34 minutes, and the whole run about 48 minutes, which is over the 30-minute aim for CI.
 
 The second harmonic misses its stretch target, which gates nothing. The logic and model rows stand open on signoff/pending until their benches are built.
 
