@@ -144,7 +144,7 @@ the fault, or says plainly that the part is not built yet.
      - A fault in a drawn core patches its layout script and its schematic
        together, with ``build = "make layout"``. A fault in a block that stays
        schematic patches the schematic.
-     - The layout fault of pa_output (tests/faults/emitter_resistor_open.patch, build ``make layout``, caught by LVS in signoff/pa_output.toml). The circuit fault in the stability network is not built yet.
+     - The layout fault of pa_output (tests/faults/emitter_resistor_open.patch, build ``make layout``, caught by LVS in signoff/pa_output.toml). The circuit fault in the stability network (tests/faults/supply_bypass_undamped.patch, the damped supply bypass drawn without its series resistor, build ``make layout``, caught by the mu row in signoff/tiara.toml).
    * - 11
      - The VCASC bypass MIM breaks DRC
      - major

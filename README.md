@@ -171,9 +171,9 @@ The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp
 | rtl/ | cal_sar |
 | layout/ | one KLayout script for each drawn core (`make layout` writes build/gds/, never committed) and the picture script |
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
-| signoff/ | tiara.toml, the copied tiara.limits.toml, pa_output.toml (the drawn core on its own: DRC, LVS, its row and its layout fault), and pending, the list of everything that is not built or not met yet |
+| signoff/ | tiara.toml (with the planted fault in the stability network), the copied tiara.limits.toml, pa_output.toml (the drawn core on its own: DRC, LVS, its row and its layout fault), and pending, the list of everything that is not built or not met yet |
 | doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met, pa_output.png (made by `make layout-pictures` from the GDS) |
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the drawn pa_driver core, three of the four planted faults, the datasheet, the crossing records and the 200-sample mismatch record are not built yet. pa_output is drawn and extracted, so every row of tiara.toml is judged with it extracted, while pa_driver, bias_dac and sense_comparator are still simulated as schematics with estimated wire loads.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the drawn pa_driver core, two of the four planted faults, the datasheet, the crossing records and the 200-sample mismatch record are not built yet. pa_output is drawn and extracted, so every row of tiara.toml is judged with it extracted, while pa_driver, bias_dac and sense_comparator are still simulated as schematics with estimated wire loads.
