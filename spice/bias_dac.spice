@@ -1,5 +1,5 @@
 * Tiara-bias current DAC and HBT bias mirror
-.subckt bias_dac IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBIAS VCC VDD_LOGIC VSS
+.subckt bias_dac IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBIAS VCC VDD_LOGIC VSS PBIAS
 
 * input device and gate-line follower
 * Every NMOS of the mirror uses 2 um by 10 um fingers, so the ratios hold at any corner.
@@ -40,6 +40,10 @@ xmshalf shalfsw VDD_LOGIC VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=1.2p as=1.2p 
 * base cell, 51 units, puts code 32 at the target at tt
 xmbase SUM NGATE sbase VSS sg13_hv_nmos w=102u l=10u ng=51 ad=61.2p as=61.2p pd=205.2u ps=205.2u
 xmsbase sbase VDD_LOGIC VSS VSS sg13_hv_nmos w=102u l=0.5u ng=51 ad=61.2p as=61.2p pd=205.2u ps=205.2u
+
+* driver bias leg, 32 units, sinks 40 uA from the driver's PMOS mirror
+xmdrv PBIAS NGATE sdrv VSS sg13_hv_nmos w=64u l=10u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
+xmsdrv sdrv VDD_LOGIC VSS VSS sg13_hv_nmos w=64u l=0.5u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
 
 * PMOS fold, gain 2.4
 xmpin SUM SUM VCC VCC sg13_hv_pmos w=50u l=2u ng=5 ad=30p as=30p pd=101.2u ps=101.2u
@@ -107,4 +111,5 @@ cweref EREF VSS 2f
 cwibias IBIAS VSS 5f
 cwgate NGATE VSS 10f
 cwclamp clampmid VSS 1f
+cwsdrv sdrv VSS 3f
 .ends bias_dac

@@ -1,6 +1,6 @@
 * PA driver stage
 
-.subckt pa_driver RFIN OUT VCC VSS
+.subckt pa_driver RFIN OUT VCC VSS PBIAS
 
 * Input
 XCIN RFIN input cap_cmim w=60u l=60u        ; 5.4 pF DC block, 12 ohm at 2.4 GHz, absorbed in the board match
@@ -10,11 +10,10 @@ XRSI RFIN isnub VSS rsil w=4u l=10.2u       ; 20 ohm, loss above 5 GHz for the s
 XCSI isnub VCC cap_cmim w=20u l=20u         ; 0.6 pF, -j110 ohm at 2.4 GHz
 
 * Common-emitter stage
-XQ1 OUT base emit VSS npn13G2 Nx=4          ; 5.4 mA at tt, ikf 9 mA
+XQ1 OUT base emit VSS npn13G2 Nx=4          ; 4.5 mA from the current source, ikf 9 mA
 * The rhigh part falls with temperature while the output stage's rsil emitter resistors rise, so the chain gain stays flat.
 XRE emit emit_mid VSS rppd w=24.2u l=0.6u   ; 9.3 ohm of the 31 ohm degeneration, stable part
 XRE2 emit_mid VSS VSS rhigh w=20.2u l=0.2u  ; 21.7 ohm, rhigh for its -2300 ppm/K
-XRC VCC OUT VSS rsil w=2u l=113u            ; 400 ohm, sets Ic near 5 mA at 3.3 V
 XRB OUT base VSS rppd w=1u l=34.4u          ; 9 kohm collector-feedback bias, Vce near Vbe + 0.1 V
 
 * Shunt feedback
@@ -23,15 +22,18 @@ XCF fb base cap_cmim w=60u l=60u            ; 5.4 pF DC block
 
 * Interstage load
 * The AC load is rsil so that the driver gain rises with the output stage's rsil emitter resistors and cancels their spread.
-XRL OUT load VSS rsil w=2u l=141.6u         ; 500 ohm, part of the driver load
+XRL OUT load VSS rsil w=2u l=113u           ; 400 ohm, the driver load now that the source is high impedance
 XCL load VSS cap_cmim w=50u l=50u           ; 3.75 pF DC block
-XCD OUT VSS cap_cmim w=14u l=14u            ; 0.3 pF roll-off above the band
+XCD OUT VSS cap_cmim w=16u l=16u            ; 0.4 pF roll-off above the band
 
-* Interstage damping
-* Return this network to VCC, which the board holds at the bench ground. Above the band it ties DRIVE to the
-* bench ground, so a rise of VSS turns the output stage down instead of up.
-XRDMP OUT damp VSS rsil w=2u l=56u          ; 200 ohm, little load at 2.4 GHz
-XCDMP damp VCC cap_cmim w=26u l=26u         ; 1 pF
+* Collector current source
+* A PMOS mirror of IBIAS sets Ic, so the driver's current and gain no longer follow VCC, the resistor corners
+* and temperature. It feeds OUT through the damping resistor, and its drain capacitance to VCC (about 1 pF)
+* takes the place of the damping capacitor, which above the band ties DRIVE to the bench ground held by VCC.
+XMP0 PBIAS PBIAS VCC VCC sg13_hv_pmos w=8u l=1u ng=1 ad=4.8p as=4.8p pd=17.2u ps=17.2u  ; diode of the 40 uA leg
+XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=896u l=1u ng=112 ad=537.6p as=537.6p pd=1793.2u ps=1793.2u ; 112 units, 4.5 mA
+XCPB PBIAS VCC cap_cmim w=26u l=26u         ; 1 pF, holds the gate against the drain swing
+XRDMP OUT damp VSS rsil w=2u l=56u          ; 200 ohm, isolates the source's capacitance in the band
 
 * Estimated wire loads
 CWB base VSS 5f
@@ -41,6 +43,7 @@ CWL load VSS 3f
 CWE emit VSS 3f
 CWM emit_mid VSS 1f
 CWF fb VSS 3f
-CWD damp VSS 2f
+CWD damp VSS 5f
+CWP PBIAS VSS 3f
 
 .ends pa_driver
