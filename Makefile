@@ -29,7 +29,7 @@ schedule:
 		--hold-dbm=-14,-13,-12,-11,-10,-9,-8,-7,-6,-5 --hold-periods 120 --out bench/compression
 
 # Draw the RF cores
-LAYOUTS := $(BUILD)/gds/pa_output.gds
+LAYOUTS := $(BUILD)/gds/pa_output.gds $(BUILD)/gds/pa_driver.gds
 
 layout: $(LAYOUTS)
 
@@ -40,9 +40,9 @@ $(BUILD)/gds:
 	mkdir -p $@
 
 # Render the core pictures for the documents
-layout-pictures: doc/pa_output.png
+layout-pictures: doc/pa_output.png doc/pa_driver.png
 
-doc/pa_output.png: $(BUILD)/gds/pa_output.gds layout/picture.py
+doc/%.png: $(BUILD)/gds/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 # Run the measurement tests

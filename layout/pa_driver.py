@@ -1,0 +1,359 @@
+# PA driver layout
+
+import os
+import sys
+
+KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path.append(KLAYOUT_TECH + "/python")
+sys.path.append(KLAYOUT_TECH + "/python/pycell4klayout-api/source/python")
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+FIXED_CELLS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_driver.gds"
+
+# Device sizes in um, as in spice/pa_driver.spice
+SIZE = {
+    "XCIN": dict(w=60, l=60),
+    "XRS": dict(w=2, l=10.2),
+    "XRSI": dict(w=4, l=10.2),
+    "XCSI": dict(w=20, l=20),
+    "XRE": dict(w=24.2, l=0.6),
+    "XRE2": dict(w=63.1, l=0.96),
+    "XRB": dict(w=1, l=34.4),
+    "XRF": dict(w=2, l=106),
+    "XCF": dict(w=60, l=60),
+    "XRL": dict(w=2, l=113),
+    "XCL": dict(w=50, l=50),
+    "XCD": dict(w=16, l=16),
+    "XMP0": dict(w=8, l=1, ng=1),
+    "XMP1": dict(w=896, l=1, ng=112),
+    "XCPB": dict(w=26, l=26),
+    "XRDMP": dict(w=2, l=56),
+}
+HBT_CELLS = 4
+
+METAL = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
+STACK = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+# via layer, size, space, enclosure by the metals on both sides
+VIA = {
+    "M1": ((19, 0), 0.19, 0.29, 0.06),
+    "M2": ((29, 0), 0.19, 0.29, 0.06),
+    "M3": ((49, 0), 0.19, 0.29, 0.06),
+    "M4": ((66, 0), 0.19, 0.29, 0.06),
+    "M5": ((125, 0), 0.42, 0.42, 0.42),
+    "TM1": ((133, 0), 0.9, 1.06, 0.5),
+}
+PIN = {name: (layer, 2) for name, (layer, _) in METAL.items()}
+TEXT = {name: (layer, 25) for name, (layer, _) in METAL.items()}
+POLY = (5, 0)
+CONTACT = (6, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+
+# Contact strip of each resistor kind, as (near, far) distance from the end of its body
+RESISTOR_STRIP = {"rsil": (0.07, 0.33), "rppd": (0.13, 0.43), "rhigh": (0.15, 0.41)}
+FINGER_PITCH = 1.38
+
+GRID = 0.005
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pa_driver")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(metal, x1, y1, x2, y2, purpose=None):
+    layer = METAL[metal] if purpose is None else purpose
+    top.shapes(layout.layer(*layer)).insert(
+        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def via_array(lower, x1, y1, x2, y2, inset_x=None, inset_y=None):
+    layer, size, space, enclosure = VIA[lower]
+    inset_x = enclosure if inset_x is None else inset_x
+    inset_y = enclosure if inset_y is None else inset_y
+    columns = max(1, int((x2 - x1 - 2 * inset_x + space) / (size + space)))
+    rows = max(1, int((y2 - y1 - 2 * inset_y + space) / (size + space)))
+    left = snap((x1 + x2 - columns * (size + space) + space) / 2)
+    bottom = snap((y1 + y2 - rows * (size + space) + space) / 2)
+    shapes = top.shapes(layout.layer(*layer))
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * (size + space)
+            y = bottom + row * (size + space)
+            shapes.insert(pya.DBox(snap(x), snap(y), snap(x + size), snap(y + size)))
+
+
+def stack(lower, upper, x1, y1, x2, y2):
+    first, last = STACK.index(lower), STACK.index(upper)
+    for metal in STACK[first:last + 1]:
+        box(metal, x1, y1, x2, y2)
+    for metal in STACK[first:last]:
+        via_array(metal, x1, y1, x2, y2)
+
+
+def label(metal, text, x, y, port=False):
+    layer = PIN[metal] if port else TEXT[metal]
+    if port:
+        box(metal, x - 0.5, y - 0.5, x + 0.5, y + 0.5, purpose=layer)
+    top.shapes(layout.layer(*layer)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def pcell(name, **parameters):
+    values = {key: value if key == "ng" else f"{value}u" for key, value in parameters.items()}
+    return layout.create_cell(name, "SG13_dev", values)
+
+
+def resistor(kind, name, x, y):
+    """Place a straight resistor with its body from (x, y) upward; return its end strips."""
+    size = SIZE[name]
+    place(pcell(kind, **size), x, y)
+    near, far = RESISTOR_STRIP[kind]
+    left, right = x + 0.02, x + size["w"] - 0.02
+    return {"bottom": (left, y - far, right, y - near),
+            "top": (left, y + size["l"] + near, right, y + size["l"] + far)}
+
+
+def mim(name, x, y):
+    """Place a MIM with its lower left corner at (x, y); return the MIM outline."""
+    size = SIZE[name]
+    place(pcell("cmim", **size), x, y)
+    return (x, y, x + size["w"], y + size["l"])
+
+
+def top_plate(plate, x1, y1, x2, y2):
+    # TopMetal2 reaches a top plate from above, kept 1 um inside the MIM
+    box("TM2", x1, y1, x2, y2)
+    via_array("TM1", max(x1, plate[0] + 1.0), max(y1, plate[1] + 1.0),
+              min(x2, plate[2] - 1.0), min(y2, plate[3] - 1.0))
+
+
+def end_pad(strip, upper, outward, length=2.0, width=None):
+    """Widen a resistor end strip outward into a pad and stack it up to a metal; return the pad."""
+    x1, y1, x2, y2 = strip
+    if width is None and upper == "TM2":
+        width = max(x2 - x1, 2.2)
+    if width is not None:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - width / 2, middle + width / 2
+    if outward > 0:
+        pad = (x1, y1, x2, y1 + length)
+    else:
+        pad = (x1, y2 - length, x2, y2)
+    box("M1", *pad)
+    box("M1", *strip)
+    stack("M1", upper, *pad)
+    return pad
+
+
+# Take the fixed npn13G2 cell, because the kit's npn generator draws what its DRC deck refuses
+library = pya.Layout()
+library.read(FIXED_CELLS)
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(library.cell("npn13G2"))
+
+# Floor plan
+VSS_BAR = (0.0, 8.0)
+X_Q, Y_Q, Q_PITCH = 152.0, 18.5, 7.7
+BASE_LINE = (Y_Q - 2.2, Y_Q - 1.01)
+Y_RE2 = 10.0
+OUT_BAR = (128.5, 134.5)
+Y_FEEDBACK = 24.0
+TOP_OF_LOAD = 133.0
+TOP_OF_DAMP = 126.0
+X_MP, Y_MP = 196.0, 140.0
+DRAIN_BAR = (Y_MP + 8.4, Y_MP + 9.6)
+VCC_BAR = (Y_MP + 12.0, Y_MP + 17.0)
+LEFT = 0.0
+Q_RIGHT = X_Q + (HBT_CELLS - 1) * Q_PITCH
+Q_MIDDLE = (X_Q + Q_RIGHT) / 2
+SPINE = (X_Q - 2.0, Q_RIGHT + 1.9)
+
+# Common-emitter HBT, Nx = 4 as four parallel fixed cells
+for index in range(HBT_CELLS):
+    x = X_Q + index * Q_PITCH
+    place(npn, x, Y_Q)
+    via_array("M1", x - 0.8, Y_Q + 1.01, x + 0.8, Y_Q + 1.25, inset_y=0.02)
+
+# Base line along the cells, out to the input side
+box("M1", 70.5, BASE_LINE[0], Q_RIGHT + 0.975, BASE_LINE[1])
+label("M1", "base", 90.0, sum(BASE_LINE) / 2)
+
+# Degeneration straight down from the emitters to the VSS bar
+y_re = snap(Y_RE2 + SIZE["XRE2"]["l"] + 2.22)
+x_re = Q_MIDDLE - SIZE["XRE"]["w"] / 2
+x_re2 = Q_MIDDLE - SIZE["XRE2"]["w"] / 2
+stable = resistor("rppd", "XRE", x_re, y_re)
+falling = resistor("rhigh", "XRE2", x_re2, Y_RE2)
+emitter_pad = (stable["top"][0], stable["top"][1], stable["top"][2], stable["top"][3] + 0.7)
+box("M1", *emitter_pad)
+via_array("M1", *emitter_pad)
+box("M2", X_Q - 0.925, stable["top"][1], Q_RIGHT + 0.925, Y_Q + 0.77)
+label("M2", "emit", Q_MIDDLE, Y_Q - 3.0)
+box("M1", stable["bottom"][0], falling["top"][1], stable["bottom"][2], stable["bottom"][3])
+label("M1", "emit_mid", Q_MIDDLE, (falling["top"][3] + stable["bottom"][1]) / 2)
+box("M1", falling["bottom"][0], VSS_BAR[1] - 0.5, falling["bottom"][2], falling["bottom"][3])
+
+# Collectors join and rise to the OUT spine
+box("M2", X_Q - 0.925, Y_Q + 1.025, Q_RIGHT + 0.925, Y_Q + 6.0)
+stack("M2", "TM2", X_Q - 0.925, Y_Q + 2.5, Q_RIGHT + 0.925, Y_Q + 6.0)
+box("TM2", SPINE[0], Y_Q + 2.5, SPINE[1], OUT_BAR[1])
+
+# Input MIM at the RFIN pin, base stopper to the base line
+cin = mim("XCIN", 8.0, 22.0)
+top_plate(cin, LEFT, 46.0, 30.0, 56.0)
+label("TM2", "RFIN", LEFT + 1.0, 51.0, port=True)
+stopper = resistor("rsil", "XRS", 71.0, 20.0)
+box("M1", stopper["bottom"][0], BASE_LINE[0], stopper["bottom"][2], stopper["bottom"][3])
+pad = end_pad(stopper["top"], "M5", +1)
+box("M5", cin[2], pad[1], pad[2], pad[3])
+label("M5", "input", pad[0] + 1.0, pad[1] + 1.0)
+
+# Input snubber from RFIN to VCC
+snubber = resistor("rsil", "XRSI", 12.0, 88.0)
+pad = end_pad(snubber["bottom"], "TM2", -1)
+box("TM2", pad[0], 46.0, pad[2], pad[3])
+pad = end_pad(snubber["top"], "TM2", +1)
+csi = mim("XCSI", 22.0, 100.0)
+top_plate(csi, pad[0], pad[1], csi[0] + 10.0, csi[1] + 6.0)
+label("TM2", "isnub", pad[0] + 2.0, pad[1] + 1.0)
+box("M5", csi[0] + 8.0, csi[3], csi[0] + 12.0, VCC_BAR[1])
+stack("M3", "M5", csi[0] + 8.0, VCC_BAR[0], csi[0] + 12.0, VCC_BAR[1])
+
+# Feedback MIM beside the base, feedback resistor up beside the collector spine
+cf = mim("XCF", 78.0, 22.0)
+box("M5", 100.0, BASE_LINE[0], 104.0, cf[1])
+stack("M1", "M5", 100.0, BASE_LINE[0], 104.0, BASE_LINE[1])
+feedback = resistor("rsil", "XRF", 141.0, Y_FEEDBACK)
+pad = end_pad(feedback["bottom"], "TM2", -1)
+top_plate(cf, cf[2] - 20.0, pad[1], pad[2], cf[1] + 8.0)
+label("TM2", "fb", cf[2] - 10.0, cf[1] + 4.0)
+end_pad(feedback["top"], "TM2", +1)
+
+# Collector-feedback bias resistor from the base line to the spine
+bias = resistor("rppd", "XRB", 146.0, 19.5)
+box("M1", bias["bottom"][0], BASE_LINE[0], bias["bottom"][2], bias["bottom"][3])
+pad = end_pad(bias["top"], "TM2", +1, width=2.5)
+box("TM2", pad[0], pad[1], SPINE[0], pad[3])
+
+# OUT bar along the top of the resistors
+out_end = 216.0
+box("TM2", 140.5, OUT_BAR[0], out_end, OUT_BAR[1])
+label("TM2", "OUT", out_end - 1.0, sum(OUT_BAR) / 2, port=True)
+
+# Roll-off MIM from the spine to the VSS bar
+cd = mim("XCD", 184.0, 15.0)
+top_plate(cd, SPINE[1] - 0.5, cd[1] + 3.0, cd[2] - 2.0, cd[3] - 1.0)
+box("M5", cd[2] - 0.5, VSS_BAR[0] + 2.0, cd[2] + 3.0, cd[1] + 1.0)
+stack("M2", "M5", cd[2] - 0.5, VSS_BAR[0] + 2.0, cd[2] + 3.0, VSS_BAR[1] - 2.0)
+
+# Load resistor hangs from the OUT bar, its MIM returns to the VSS bar
+load = resistor("rsil", "XRL", 210.0, TOP_OF_LOAD - SIZE["XRL"]["l"])
+end_pad(load["top"], "TM2", +1)
+pad = end_pad(load["bottom"], "TM2", -1)
+cl = mim("XCL", 216.0, 14.0)
+top_plate(cl, pad[0], min(pad[1], cl[1] + 1.0), cl[0] + 20.0, cl[1] + 16.0)
+label("TM2", "load", cl[0] + 10.0, cl[1] + 8.0)
+box("M5", cl[0] + 19.0, VSS_BAR[0] + 2.0, cl[0] + 29.0, cl[1])
+stack("M2", "M5", cl[0] + 19.0, VSS_BAR[0] + 2.0, cl[0] + 29.0, VSS_BAR[1] - 2.0)
+
+# Damping resistor from the spine up to the current source drains
+damping = resistor("rsil", "XRDMP", 188.0, TOP_OF_DAMP - SIZE["XRDMP"]["l"])
+pad = end_pad(damping["bottom"], "TM2", -1)
+box("TM2", SPINE[1], pad[1], pad[2], pad[3])
+pad = (damping["top"][0], damping["top"][1], damping["top"][2], damping["top"][3] + 1.2)
+box("M1", *pad)
+via_array("M1", *pad)
+box("M2", pad[0], pad[1], pad[2], DRAIN_BAR[1])
+box("M2", pad[0], DRAIN_BAR[0], X_MP + 1.0, DRAIN_BAR[1])
+label("M2", "damp", pad[0] + 1.0, pad[1] + 3.0)
+
+
+def pmos_row(name, x0, y0, drain_via=True):
+    """Draw a PMOS with its gates joined below and its source strips up to the VCC bar."""
+    size = SIZE[name]
+    fingers = size["ng"]
+    place(pcell("pmosHV", **size), x0, y0)
+    length = fingers * FINGER_PITCH + 0.3
+
+    # Poly bar under the gates with a contact under each finger
+    box(None, x0 + 0.34, y0 - 0.9, x0 + 1.34 + (fingers - 1) * FINGER_PITCH, y0 - 0.18, purpose=POLY)
+    contacts = top.shapes(layout.layer(*CONTACT))
+    for finger in range(fingers):
+        x = x0 + 0.76 + finger * FINGER_PITCH
+        contacts.insert(pya.DBox(snap(x), snap(y0 - 0.71), snap(x + 0.16), snap(y0 - 0.55)))
+
+    # Sources rise to the VCC bar, drains stop short for their via
+    for strip in range(fingers + 1):
+        x = x0 + 0.07 + strip * FINGER_PITCH
+        if strip % 2 == 0:
+            box("M1", x, y0 + 8.0, x + 0.16, VCC_BAR[0] + 0.5)
+        elif drain_via:
+            box("M1", x - 0.065, y0 + 8.0, x + 0.225, DRAIN_BAR[1])
+            via_array("M1", x - 0.065, y0 + 8.5, x + 0.225, DRAIN_BAR[1], inset_x=0.05)
+    return length
+
+
+# Current source, one row under the VCC bar
+mirror_length = pmos_row("XMP1", X_MP, Y_MP)
+box("M2", X_MP, DRAIN_BAR[0], X_MP + mirror_length, DRAIN_BAR[1])
+x_diode = snap(X_MP + mirror_length + 2.0)
+pmos_row("XMP0", x_diode, Y_MP, drain_via=False)
+box("M1", x_diode + 1.45, Y_MP - 0.79, x_diode + 1.61, Y_MP)
+
+# One well and one thick-oxide area over both devices, tied by a row of n taps under the VCC bar
+well_right = x_diode + 1.68 + 0.62
+box(None, X_MP - 1.5, Y_MP - 1.6, well_right + 0.9, VCC_BAR[0] + 3.5, purpose=NWELL)
+box(None, X_MP - 0.62, Y_MP - 1.3, well_right, Y_MP + 8.62, purpose=THICK_OXIDE)
+n_tap = pcell("ntap1", w=1, l=1)
+x = X_MP
+while x < well_right - 1.0:
+    place(n_tap, x, VCC_BAR[0] + 1.5)
+    x += 10.0
+
+# PBIAS line under the gates, out to its pin above the VCC bar, and its MIM to VCC
+x_pbias = snap(x_diode + 4.2)
+box("M1", X_MP + 0.71, Y_MP - 0.79, x_pbias + 2.5, Y_MP - 0.47)
+stack("M1", "TM2", x_pbias, Y_MP - 2.6, x_pbias + 2.5, Y_MP - 0.47)
+box("M4", x_pbias, Y_MP - 2.6, x_pbias + 2.5, VCC_BAR[1] + 1.0)
+label("M4", "PBIAS", x_pbias + 1.25, VCC_BAR[1] + 0.5, port=True)
+cpb = mim("XCPB", x_pbias + 5.5, Y_MP + 8.0 - SIZE["XCPB"]["l"])
+top_plate(cpb, x_pbias, Y_MP - 2.6, cpb[0] + 14.0, Y_MP + 4.0)
+box("M5", cpb[0] + 2.0, cpb[3], cpb[2] - 2.0, VCC_BAR[1])
+stack("M3", "M5", cpb[0] + 2.0, VCC_BAR[0], cpb[2] - 2.0, VCC_BAR[1])
+RIGHT = snap(cpb[2] + 2.0)
+
+# VCC bar
+for metal in ("M1", "M2", "M3"):
+    box(metal, LEFT, VCC_BAR[0], RIGHT, VCC_BAR[1])
+via_array("M1", LEFT, VCC_BAR[0], RIGHT, VCC_BAR[1])
+via_array("M2", LEFT, VCC_BAR[0], RIGHT, VCC_BAR[1])
+label("M3", "VCC", LEFT + 1.0, sum(VCC_BAR) / 2, port=True)
+
+# VSS bar with substrate taps
+box("M1", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
+box("M2", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
+via_array("M1", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
+p_tap = pcell("ptap1", w=1, l=1)
+x = LEFT + 2.0
+while x < RIGHT - 2.0:
+    place(p_tap, x, VSS_BAR[0] + 1.0)
+    x += 20.0
+label("M2", "VSS", Q_MIDDLE, sum(VSS_BAR) / 2, port=True)
+
+# Write the GDS without PCell context, so that every tool reads plain cells
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(OUTPUT, options)
+print(f"pa_driver: wrote {OUTPUT}")
