@@ -68,8 +68,8 @@ set wr_vecnames
 set numdgt=12
 save CLK DONE FAULT code5 code4 code3 code2 code1 code0 RFLOAD IREF v.xboard.viq#branch
 
-* Run the search at a 0.1 ns step, then the tone under truncation control
-tran 0.1n 4.758333u 0 0.1n
+* Cap the step at 0.5 ns, and let truncation control refine the clock edges and the tone
+tran 0.1n 4.758333u 0 0.5n
 
 let half = logic_level/2
 let iq = i(v.xboard.viq)

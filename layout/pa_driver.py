@@ -21,14 +21,14 @@ SIZE = {
     "XCSI": dict(w=20, l=20),
     "XRE": dict(w=24.2, l=0.6),
     "XRE2": dict(w=63.1, l=0.96),
-    "XRB": dict(w=1, l=34.4),
+    "XRB": dict(w=1, l=28.7),
     "XRF": dict(w=2, l=106),
     "XCF": dict(w=60, l=60),
     "XRL": dict(w=2, l=113),
     "XCL": dict(w=50, l=50),
     "XCD": dict(w=16, l=16),
     "XMP0": dict(w=8, l=1, ng=1),
-    "XMP1": dict(w=896, l=1, ng=112),
+    "XMP1": dict(w=1104, l=1, ng=40),
     "XCPB": dict(w=26, l=26),
     "XRDMP": dict(w=2, l=56),
 }
@@ -172,8 +172,9 @@ Y_FEEDBACK = 24.0
 TOP_OF_LOAD = 133.0
 TOP_OF_DAMP = 126.0
 X_MP, Y_MP = 196.0, 140.0
-DRAIN_BAR = (Y_MP + 8.4, Y_MP + 9.6)
-VCC_BAR = (Y_MP + 12.0, Y_MP + 17.0)
+FINGER_WIDTH = SIZE["XMP1"]["w"] / SIZE["XMP1"]["ng"]
+DRAIN_BAR = (Y_MP + FINGER_WIDTH + 0.4, Y_MP + FINGER_WIDTH + 1.6)
+VCC_BAR = (Y_MP + FINGER_WIDTH + 4.0, Y_MP + FINGER_WIDTH + 9.0)
 LEFT = 0.0
 Q_RIGHT = X_Q + (HBT_CELLS - 1) * Q_PITCH
 Q_MIDDLE = (X_Q + Q_RIGHT) / 2
@@ -285,6 +286,7 @@ def pmos_row(name, x0, y0, drain_via=True):
     fingers = size["ng"]
     place(pcell("pmosHV", **size), x0, y0)
     length = fingers * FINGER_PITCH + 0.3
+    height = size["w"] / fingers
 
     # Poly bar under the gates with a contact under each finger
     box(None, x0 + 0.34, y0 - 0.9, x0 + 1.34 + (fingers - 1) * FINGER_PITCH, y0 - 0.18, purpose=POLY)
@@ -297,10 +299,10 @@ def pmos_row(name, x0, y0, drain_via=True):
     for strip in range(fingers + 1):
         x = x0 + 0.07 + strip * FINGER_PITCH
         if strip % 2 == 0:
-            box("M1", x, y0 + 8.0, x + 0.16, VCC_BAR[0] + 0.5)
+            box("M1", x, y0 + height, x + 0.16, VCC_BAR[0] + 0.5)
         elif drain_via:
-            box("M1", x - 0.065, y0 + 8.0, x + 0.225, DRAIN_BAR[1])
-            via_array("M1", x - 0.065, y0 + 8.5, x + 0.225, DRAIN_BAR[1], inset_x=0.05)
+            box("M1", x - 0.065, y0 + height, x + 0.225, DRAIN_BAR[1])
+            via_array("M1", x - 0.065, y0 + height + 0.5, x + 0.225, DRAIN_BAR[1], inset_x=0.05)
     return length
 
 
@@ -313,12 +315,18 @@ box("M1", x_diode + 1.45, Y_MP - 0.79, x_diode + 1.61, Y_MP)
 
 # One well and one thick-oxide area over both devices, tied by a row of n taps under the VCC bar
 well_right = x_diode + 1.68 + 0.62
-box(None, X_MP - 1.5, Y_MP - 1.6, well_right + 0.9, VCC_BAR[0] + 3.5, purpose=NWELL)
-box(None, X_MP - 0.62, Y_MP - 1.3, well_right, Y_MP + 8.62, purpose=THICK_OXIDE)
+box(None, X_MP - 1.5, Y_MP - 4.6, well_right + 0.9, VCC_BAR[0] + 3.5, purpose=NWELL)
+box(None, X_MP - 0.62, Y_MP - 1.3, well_right, Y_MP + FINGER_WIDTH + 0.62, purpose=THICK_OXIDE)
 n_tap = pcell("ntap1", w=1, l=1)
 x = X_MP
 while x < well_right - 1.0:
     place(n_tap, x, VCC_BAR[0] + 1.5)
+    x += 10.0
+
+# Tie the well below the fingers too, because a tall finger leaves its far end over 20 um from the top row
+x = X_MP
+while x < x_diode - 1.0:
+    place(n_tap, x, Y_MP - 3.6)
     x += 10.0
 
 # PBIAS line under the gates, out to its pin above the VCC bar, and its MIM to VCC
