@@ -76,7 +76,7 @@ signoff: rtl layout
 check: rtl layout test signoff
 
 # Calibrate the whole circuit at the typical corner and print its figures
-calibration: rtl
+calibration: rtl layout
 	signoff sim signoff/tiara.toml calibration --corner tt --samples 0 -j $(JOBS)
 
 # Crossings of process, supply and temperature, with start-up and drift at tt
@@ -86,7 +86,7 @@ STARTUP_BENCHES ?= calibration_ramp_fast calibration_ibias_low calibration_ibias
 	calibration_iref_high startup drift
 
 # Run both sets, then summarise, and fail if any run failed
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p $(BUILD)/crossings
 	@status=0; logs=""; \
 	rm -f $(BUILD)/crossings/corners.log $(BUILD)/crossings/startup.log; \
@@ -107,7 +107,7 @@ crossings: rtl
 MISMATCH_SAMPLES ?= 200
 OFFSET_SAMPLES ?= 20
 
-mismatch: rtl
+mismatch: rtl layout
 	@mkdir -p $(BUILD)/mismatch
 	@status=0; commit=$$(git describe --always --dirty); \
 	signoff sim signoff/tiara.toml calibration --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
