@@ -1,6 +1,6 @@
 # Tiara-bias
 
-Tiara-bias is a 2.4 GHz power-amplifier driver for a low-power radio transceiver on IHP SG13G2. A common-emitter npn13G2 driver with RC shunt feedback drives a cascoded output stage whose eight emitter-degenerated cells deliver at least 5 dBm at 1 dB compression into 50 ohm. At power-up a 6-bit successive-approximation search trims the output stage's quiescent current to 10 mA: a latched comparator compares the drop of Iq across a 12 ohm supply-side resistor with the drop of a 100 uA reference across a matched 1.2 kohm resistor, and the search steps a current DAC that feeds the HBT bias mirror. The IP works from 3.0 to 3.6 V and from -40 to 105 C.
+Tiara-bias is a 2.4 GHz power-amplifier driver for a low-power radio transceiver on IHP SG13G2. A common-emitter npn13G2 driver with RC shunt feedback, biased by a current mirrored from IBIAS, drives a cascoded output stage whose eight emitter-degenerated cells deliver at least 5 dBm at 1 dB compression into 50 ohm. At power-up a 6-bit successive-approximation search trims the output stage's quiescent current to 10 mA: a latched comparator compares the drop of Iq across a 12 ohm supply-side resistor with the drop of a 100 uA reference across a matched 1.2 kohm resistor, and the search steps a current DAC that feeds the HBT bias mirror. The IP works from 3.0 to 3.6 V and from -40 to 105 C.
 
 Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 nH between that pin and the board ground. The output current returns through that inductance, so the chain's gain is set by degeneration and feedback and held below 20 dB, and the stability of the ground-return loop is measured at every corner and at the highest DAC code.
 
@@ -28,9 +28,9 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 
 | Block | File | Function |
 |---|---|---|
-| pa_driver | spice/pa_driver.spice | npn13G2 common-emitter stage with emitter degeneration, collector-feedback bias and RC shunt feedback, input DC block |
+| pa_driver | spice/pa_driver.spice, layout/pa_driver.py | npn13G2 common-emitter stage with emitter degeneration and RC shunt feedback, its 5.5 mA set by a PMOS mirror of IBIAS and its Vce by collector-to-base feedback, input DC block. Drawn and extracted (capacitance only) |
 | pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 64 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
-| bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS |
+| bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS, and a 40 uA leg that feeds the driver's PMOS mirror (PBIAS) |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |
 | cal_sar | rtl/cal_sar.sv | 7-cycle binary search from code 32, FAULT when the search ends at code 0 or 63 |
 | tiara_bias | spice/tiara_bias.spice | the analog top that joins the four blocks |
@@ -44,7 +44,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 | VCC, VSS | supply | 3.0 to 3.6 V | analog supply and the one ground |
 | VCCPA | output | VCC minus 120 mV at target | supply of the collector choke, through Rsense. At most 1 nF may be placed on it, because the sensed drop must settle within 200 ns of each code step (1 nF with the 12 ohm Rsense is a 12 ns time constant) |
 | VDD_LOGIC | supply | 1.08 to 1.32 V | calibration logic and comparator output |
-| IBIAS | input | 10 uA into the pin | DAC reference (the pin sits at 1.9 to 2.3 V over the corners in the schematic simulations) |
+| IBIAS | input | 10 uA into the pin | reference of the DAC and of the driver current (the pin sits at 1.9 to 2.3 V over the corners in the schematic simulations) |
 | IREF | input | 100 uA out of the pin | calibration reference, 10 mA target = IREF x Rref / Rsense |
 | CLK | input | VDD_LOGIC | 2 MHz calibration clock. The comparator strobes while CLK is low |
 | RST_N | input | VDD_LOGIC | power-on reset, released on a falling CLK edge |
@@ -152,15 +152,16 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | comparator_hold | bench/comparator_hold.sp | decisions that are wrong or do not hold through the rising CLK edge |
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
 | output_gm | bench/pa_output_gm.sp | pa_output alone (signoff/pa_output.toml): its transconductance at 2.4 GHz into 100 ohm with 0.3 nH in its ground |
+| driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
 | drift (crossings only) | bench/drift.sp | Iq against its 10 mA target from -40 to 105 C, with the code of a DC trim search at 27 C held |
 | calibration_ramp_fast, calibration_ibias_low, calibration_ibias_high, calibration_iref_low, calibration_iref_high (crossings only) | bench/calibration_*.sp | the calibration bench with the supplies ramped in 50 ns, IBIAS 20% low or high, or IREF 10% low or high |
 
 Some decks run outside CI, from bench/crossings.toml, a configuration with the crossing corners of the specification's ranges and no locked rows: bench/startup.sp (start-up of each self-biased block from a supply ramp), bench/drift.sp (Iq over -40 to 105 C with the code calibrated at 27 C held) and the calibration cases with a 50 ns supply ramp, IBIAS 20% low and high, and IREF 10% low and high. Run one of them with `signoff sim bench/crossings.toml BENCH --corner CORNER`. `make crossings` runs them all and doc/crossings.md records what was run.
 
-The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -30 to -4 dBm, with the steps from -14 to -5 dBm held for 120 periods (50 ns) so that both stages' mean currents settle before they are read. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
+The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -14 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods, at a maximum time step of 0.1 ns. In the run above one calibration run took about 2 minutes, one compression run about 5.5 minutes and one sparam point a few seconds, with eight runs in parallel.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes.
 
 ## Repository
 
@@ -171,8 +172,8 @@ The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp
 | rtl/ | cal_sar |
 | layout/ | one KLayout script for each drawn core (`make layout` writes build/gds/, never committed) and the picture script |
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
-| signoff/ | tiara.toml (with the planted fault in the stability network), the copied tiara.limits.toml, pa_output.toml (the drawn core on its own: DRC, LVS, its row and its layout fault), and pending, the list of everything that is not built or not met yet |
-| doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met, pa_output.png (made by `make layout-pictures` from the GDS) |
+| signoff/ | tiara.toml (with the planted fault in the stability network), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
+| doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met, pa_driver.png and pa_output.png (made by `make layout-pictures` from the GDS) |
 
 ## Open items
 
