@@ -26,7 +26,7 @@ $(BUILD):
 # Write the compression drive and its step table
 schedule:
 	$(PYTHON) tools/schedule.py --f0 2.4e9 --first-dbm=-26 --last-dbm=-4 --step-db 1 --periods 20 \
-		--hold-dbm=-14,-13,-12,-11,-10,-9,-8,-7,-6,-5 --hold-periods 60 --out bench/compression
+		--hold-dbm=-16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6,-5 --hold-periods 60 --out bench/compression
 
 # Draw the RF cores
 LAYOUTS := $(BUILD)/gds/pa_output.gds $(BUILD)/gds/pa_driver.gds

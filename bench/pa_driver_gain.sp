@@ -5,8 +5,8 @@
 * Device
 xdut rfin drive vcc_board vss pbias pa_driver
 
-* Current source bias, the DAC's 40 uA sink
-Ipbias pbias 0 DC 40u
+* Current source bias, the DAC's 10 uA sink
+Ipbias pbias 0 DC 10u
 
 * Output stage as the load, biased as in the transconductance bench
 xload drive vbias out vcc_board vss pa_output

@@ -27,8 +27,8 @@ SIZE = {
     "XRL": dict(w=2, l=113),
     "XCL": dict(w=50, l=50),
     "XCD": dict(w=16, l=16),
-    "XMP0": dict(w=8, l=1, ng=1),
-    "XMP1": dict(w=1104, l=1, ng=40),
+    "XMP0": dict(w=2, l=1, ng=1),
+    "XMP1": dict(w=1186.8, l=1, ng=43),
     "XCPB": dict(w=26, l=26),
     "XRDMP": dict(w=2, l=56),
 }

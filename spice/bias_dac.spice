@@ -41,9 +41,10 @@ xmshalf shalfsw VDD_LOGIC VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=1.2p as=1.2p 
 xmbase SUM NGATE sbase VSS sg13_hv_nmos w=102u l=10u ng=51 ad=61.2p as=61.2p pd=205.2u ps=205.2u
 xmsbase sbase VDD_LOGIC VSS VSS sg13_hv_nmos w=102u l=0.5u ng=51 ad=61.2p as=61.2p pd=205.2u ps=205.2u
 
-* driver bias leg, 32 units, sinks 40 uA from the driver's PMOS mirror
-xmdrv PBIAS NGATE sdrv VSS sg13_hv_nmos w=64u l=10u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
-xmsdrv sdrv VDD_LOGIC VSS VSS sg13_hv_nmos w=64u l=0.5u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
+* driver bias leg, 8 units, sinks 10 uA from the driver's PMOS mirror
+* A larger leg loads the gate line and slows Iq's settling after a code step at hot corners.
+xmdrv PBIAS NGATE sdrv VSS sg13_hv_nmos w=16u l=10u ng=8 ad=9.6p as=9.6p pd=33.2u ps=33.2u
+xmsdrv sdrv VDD_LOGIC VSS VSS sg13_hv_nmos w=16u l=0.5u ng=8 ad=9.6p as=9.6p pd=33.2u ps=33.2u
 
 * PMOS fold, gain 2.4
 xmpin SUM SUM VCC VCC sg13_hv_pmos w=50u l=2u ng=5 ad=30p as=30p pd=101.2u ps=101.2u

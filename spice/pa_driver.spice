@@ -30,8 +30,8 @@ XCD OUT VSS cap_cmim w=16u l=16u            ; 0.4 pF roll-off above the band
 * A PMOS mirror of IBIAS sets Ic, so the driver's current and gain no longer follow VCC, the resistor corners
 * and temperature. It feeds OUT through the damping resistor, and its drain capacitance to VCC (about 0.25 pF as drawn)
 * takes the place of the damping capacitor, which above the band ties DRIVE to the bench ground held by VCC.
-XMP0 PBIAS PBIAS VCC VCC sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; diode of the 40 uA leg
-XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=1104u l=1u ng=40 ad=209.76p as=209.76p pd=1119.2u ps=1119.2u ; 138 times the diode, 5.5 mA
+XMP0 PBIAS PBIAS VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode of the 10 uA leg
+XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=1186.8u l=1u ng=43 ad=225.49p as=225.49p pd=1203.14u ps=1203.14u ; 593 times the diode, 5.5 mA
 XCPB PBIAS VCC cap_cmim w=26u l=26u         ; 1 pF, holds the gate against the drain swing
 XRDMP OUT damp VSS rsil w=2u l=56u          ; 200 ohm, isolates the source's capacitance in the band
 
