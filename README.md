@@ -30,7 +30,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 |---|---|---|
 | pa_driver | spice/pa_driver.spice, layout/pa_driver.py | npn13G2 common-emitter stage with emitter degeneration and RC shunt feedback, its 5.5 mA set by a PMOS mirror of IBIAS and its Vce by collector-to-base feedback, input DC block. Drawn and extracted (capacitance only) |
 | pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 64 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
-| bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS, and a 40 uA leg that feeds the driver's PMOS mirror (PBIAS) |
+| bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS, and a 10 uA leg that feeds the driver's PMOS mirror (PBIAS) |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |
 | cal_sar | rtl/cal_sar.sv | 7-cycle binary search from code 32, FAULT when the search ends at code 0 or 63 |
 | tiara_bias | spice/tiara_bias.spice | the analog top that joins the four blocks |
@@ -159,7 +159,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 
 Some decks run outside CI, from bench/crossings.toml, a configuration with the crossing corners of the specification's ranges and no locked rows: bench/startup.sp (start-up of each self-biased block from a supply ramp), bench/drift.sp (Iq over -40 to 105 C with the code calibrated at 27 C held) and the calibration cases with a 50 ns supply ramp, IBIAS 20% low and high, and IREF 10% low and high. Run one of them with `signoff sim bench/crossings.toml BENCH --corner CORNER`. `make crossings` runs them all and doc/crossings.md records what was run.
 
-The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -14 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
+The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
 The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes.
 
