@@ -14,6 +14,7 @@ Rcode1 code1_drv code1 1k
 Rcode0 code0_drv code0 1k
 Vclk clk_drv 0 DC {vdd_logic}
 Rclk clk_drv clk 1k
+* EN low as after DONE, raised by the trim search while it runs
 Ven en_drv 0 DC 0
 Ren en_drv en 1k
 Vlevel level 0 DC {vdd_logic}

@@ -6,6 +6,9 @@ op
 let level_v = v(level)
 set vl = "$&level_v"
 
+* Raise EN as the logic does while it searches, so the half-step cell is off
+alter ven dc = $vl
+
 * Trim search at DC, MSB first from code 32
 * Plots change with every op, so the search state is kept in variables.
 set code = 0
@@ -27,3 +30,6 @@ if $code = 0 | $code = 63
   echo "error: trim search ended at a rail"
   set failed = 1
 end
+
+* Drop EN as the logic does at DONE, which turns the half-step cell on
+alter ven dc = 0

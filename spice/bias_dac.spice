@@ -1,5 +1,5 @@
 * Tiara-bias current DAC and HBT bias mirror
-.subckt bias_dac IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBIAS VCC VDD_LOGIC VSS
+.subckt bias_dac IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EN VBIAS VCC VDD_LOGIC VSS
 
 * input device and gate-line follower
 * Every NMOS of the mirror uses 2 um by 10 um fingers, so the ratios hold at any corner.
@@ -31,11 +31,14 @@ xmsw4 scell4 CODE4 VSS VSS sg13_hv_nmos w=32u l=0.5u ng=16 ad=19.2p as=19.2p pd=
 xmcell5 SUM NGATE scell5 VSS sg13_hv_nmos w=64u l=10u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
 xmsw5 scell5 CODE5 VSS VSS sg13_hv_nmos w=64u l=0.5u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
 
-* half-step cell
+* half-step cell, off while EN is high
+* The search keeps the largest code at or below the target. Half a step added once EN falls centres the result.
 * Two unit devices in series make half a unit without a narrow device.
 xmhalfa SUM NGATE shalf VSS sg13_hv_nmos w=2u l=10u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u
 xmhalfb shalf NGATE shalfsw VSS sg13_hv_nmos w=2u l=10u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u
-xmshalf shalfsw VDD_LOGIC VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u
+xmshalf shalfsw halfon VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u
+xmhalfinvp halfon EN VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u ; the kit's inverter sizes, ample for one switch gate
+xmhalfinvn halfon EN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u                 ; thin oxide, so it switches at 1.08 V and -40 C
 
 * base cell, 51 units, puts code 32 at the target at tt
 xmbase SUM NGATE sbase VSS sg13_hv_nmos w=102u l=10u ng=51 ad=61.2p as=61.2p pd=205.2u ps=205.2u
@@ -87,6 +90,7 @@ cwscell4 scell4 VSS 3f
 cwscell5 scell5 VSS 5f
 cwshalf shalf VSS 1f
 cwshalfsw shalfsw VSS 1f
+cwhalfon halfon VSS 1f
 cwsbase sbase VSS 5f
 cwb1 b1 VSS 1f
 cwb2 b2 VSS 1f

@@ -6,7 +6,7 @@ xdriver RFIN DRIVE VCC VSS pa_driver
 xoutput DRIVE VBIAS RFOUT VCC VSS pa_output
 
 * bias and calibration sense
-xdac IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBIAS VCC VDD_LOGIC VSS bias_dac
+xdac IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EN VBIAS VCC VDD_LOGIC VSS bias_dac
 xsense VCC VCCPA IREF CLK EN CMP VDD_LOGIC VSS sense_comparator
 
 * interblock wiring

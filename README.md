@@ -30,7 +30,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 |---|---|---|
 | pa_driver | spice/pa_driver.spice | npn13G2 common-emitter stage with emitter degeneration, collector-feedback bias and RC shunt feedback, input DC block |
 | pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 64 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
-| bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS |
+| bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell that is off while EN is high and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |
 | cal_sar | rtl/cal_sar.sv | 7-cycle binary search from code 32, FAULT when the search ends at code 0 or 63 |
 | tiara_bias | spice/tiara_bias.spice | the analog top that joins the four blocks |
