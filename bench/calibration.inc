@@ -25,7 +25,9 @@ xboard RFSRC RFIN RFOUT RFLOAD VCC VCCPA VSS VDD_LOGIC IBIAS IREF board ramp=1 i
 
 * RF source and load
 * The tone starts once Iq has been read, so the search runs without drive.
-Vtone tone_emf 0 DC 0 SIN(0 {tone_emf} {f0} {t_read} 0)
+* Start it 2 ns after the falling CLK edge at t_read. With both at the same instant, one mismatch sample
+* stopped there with a too-small timestep.
+Vtone tone_emf 0 DC 0 SIN(0 {tone_emf} {f0} {t_read+2n} 0)
 Rsource tone_emf RFSRC 50
 Rload RFLOAD 0 50
 
@@ -69,7 +71,7 @@ set numdgt=12
 save CLK DONE FAULT code5 code4 code3 code2 code1 code0 RFLOAD IREF v.xboard.viq#branch
 
 * Run the search at a 0.1 ns step, then the tone under truncation control
-tran 0.1n 4.758333u 0 0.1n
+tran 0.1n 4.760333u 0 0.1n
 
 let half = logic_level/2
 let iq = i(v.xboard.viq)
