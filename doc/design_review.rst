@@ -71,7 +71,7 @@ the fault, or says plainly that the part is not built yet.
      - A 1 mV offset sigma at a 60 mV drop, counted at 2.1 sigma, fails one of
        20 samples with 37 to 52% probability, and no half-step cell existed.
      - A 120 mV drop (Rsense 12 ohm, Rref 1.2 kohm, 10 matched units each),
-       offset sigma at most 0.7 mV, a permanent half-step DAC cell.
+       offset sigma at most 0.7 mV, a half-step DAC cell (see R3-4).
      - The rows iq_error_mismatch (20 samples) and comparator_offset_sigma
        (the comparator's own offset by bisection, 20 samples). The 200-sample
        make target is not built yet.
@@ -213,8 +213,12 @@ the fault, or says plainly that the part is not built yet.
      - major
      - The search keeps the largest code at or below the target, so over 20
        samples the error ran from -1.73% to +0.24% with a mean of -0.82%.
-     - Not built yet. The half-step cell is to be off while the search decides and on once it is done.
-     - Not built yet. The 200-sample record (mismatch_200) is on signoff/pending.
+     - The half-step cell is off while EN is high and on once the search is
+       done, driven by an inverter of EN inside bias_dac. The trim search of
+       the decks holds EN the same way (doc/notes/calibration_half_step.md).
+     - The row iq_error_mismatch. Over 20 samples at tt with pa_output
+       extracted the mean error moved from -0.74% to -0.11%. The 200-sample
+       record (mismatch_200) is on signoff/pending.
    * - R3-5
      - The driver's bias follows the supply and the resistor corners
      - major
