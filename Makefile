@@ -118,7 +118,8 @@ mismatch: rtl layout
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	$(PYTHON) tools/mismatch.py --calibration $(BUILD)/mismatch/calibration/spec/values.csv \
 		--offset $(BUILD)/mismatch/offset/spec/values.csv --samples $(MISMATCH_SAMPLES) \
-		--offset-samples $(OFFSET_SAMPLES) --commit $$commit --out doc/mismatch.md || status=1; \
+		--offset-samples $(OFFSET_SAMPLES) --commit $$commit --extracted "$(notdir $(basename $(LAYOUTS)))" \
+		--out doc/mismatch.md || status=1; \
 	exit $$status
 
 clean:

@@ -29,11 +29,11 @@ def offset_csv(folder, sigmas, samples=4):
     return path
 
 
-def run(folder, calibration, offset, samples, offset_samples=4):
+def run(folder, calibration, offset, samples, offset_samples=4, extra=()):
     out = folder / "mismatch.md"
     result = run_tool("mismatch.py", "--calibration", str(calibration), "--offset", str(offset),
                       "--samples", str(samples), "--offset-samples", str(offset_samples), "--commit", "abc1234",
-                      "--out", str(out))
+                      *extra, "--out", str(out))
     print(result.stdout, result.stderr)
     return result, (out.read_text() if out.exists() else "")
 
@@ -68,6 +68,16 @@ def test_distribution_of_known_samples(tmp_path):
     assert "None. Every one of the 4 samples" in text
     assert "| the same, over fixed-seed mismatch samples | met |" in text
     assert "commit abc1234 (schematic netlists)" in text
+
+
+def test_extracted_cores_are_named(tmp_path):
+    calibration = calibration_csv(tmp_path, [0.5, -3.0, 4.0])
+    result, text = run(tmp_path, calibration, offset_csv(tmp_path, SIGMAS), 3, extra=("--extracted", "core_a core_b"))
+    assert result.returncode == 0, result.stderr
+    assert "the drawn cores (core_a, core_b) are simulated from their extraction" in text
+
+    _, plain = run(tmp_path, calibration, offset_csv(tmp_path, SIGMAS), 3)
+    assert "drawn cores" not in plain
 
 
 @pytest.mark.parametrize("values, low, high", [([0.5, -3.0, 4.0], 2, 3), ([4.0, -3.0, 0.5], 2, 1)])

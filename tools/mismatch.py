@@ -125,6 +125,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True, help="mismatch samples asked of the calibration run")
     parser.add_argument("--offset-samples", type=int, required=True, help="mismatch samples asked of each offset corner")
     parser.add_argument("--commit", default="unknown", help="commit that was simulated")
+    parser.add_argument("--extracted", default="", help="drawn cores simulated from their extraction, space separated")
     parser.add_argument("--out", required=True, help="markdown file to write")
     args = parser.parse_args(argv)
 
@@ -162,7 +163,12 @@ def main(argv=None):
              f"(`signoff sim signoff/tiara.toml comparator_offset --corner tt,ss_cold,ff_hot "
              f"--samples {args.offset_samples}`). The limits are the specification's and are judged by signoff, "
              "whose own table of the run follows the distributions. Run `make mismatch` to write it again "
-             "(MISMATCH_SAMPLES and OFFSET_SAMPLES set the sample counts).", ""]
+             "(MISMATCH_SAMPLES and OFFSET_SAMPLES set the sample counts)."]
+    cores = args.extracted.split()
+    if cores:
+        lines[-1] += (f" signoff labels a run by its least-drawn block, and the drawn cores ({', '.join(cores)}) "
+                      "are simulated from their extraction (capacitance only), the other blocks as schematics.")
+    lines.append("")
     lines += ["## Calibration at tt", ""]
     lines += distribution("iq_error_pct", "%", iq_error, 1.0)
     lines += cycle_counts(cycles)
