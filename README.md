@@ -177,4 +177,4 @@ The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the drawn pa_driver core, two of the four planted faults, the datasheet, the crossing records and the 200-sample mismatch record are not built yet. pa_output is drawn and extracted, so every row of tiara.toml is judged with it extracted, while pa_driver, bias_dac and sense_comparator are still simulated as schematics with estimated wire loads.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the model and logic faults, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
