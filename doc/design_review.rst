@@ -73,8 +73,8 @@ the fault, or says plainly that the part is not built yet.
      - A 120 mV drop (Rsense 12 ohm, Rref 1.2 kohm, 10 matched units each),
        offset sigma at most 0.7 mV, a half-step DAC cell (see R3-4).
      - The rows iq_error_mismatch (20 samples) and comparator_offset_sigma
-       (the comparator's own offset by bisection, 20 samples). The 200-sample
-       make target is not built yet.
+       (the comparator's own offset by bisection, 20 samples), and the record
+       of `make mismatch` over 200 samples (doc/mismatch.md).
    * - 7
      - Stability shown only at the calibrated code
      - major
@@ -82,14 +82,15 @@ the fault, or says plainly that the part is not built yet.
        search cycle, where an oscillation would corrupt the kept bit.
      - mu_min is the lower of the calibrated code and code 63, and the
        ground-loop budget holds at code 63.
-     - The mu, ground_loop and ground_loop_crossing rows. The calibration run
-       at fast, cold and 3.6 V with a chosen seed is not built yet.
+     - The mu, ground_loop and ground_loop_crossing rows, and the calibration
+       run at the fast, cold, 3.6 V crossing (doc/crossings.md). A run there
+       with a chosen mismatch seed is not built yet.
    * - 8
      - The calibration bench would take hours
      - major
      - One 6.3 us transient at a 1 ps step costs about 84 CPU-minutes.
-     - A 0.1 ns maximum step with truncation control on the tone, RST_N at
-       1.25 us, Iq read 0.25 us after DONE.
+     - A 0.5 ns maximum step with truncation control on the clock edges and
+       the tone, RST_N at 1.25 us, Iq read 0.25 us after DONE.
      - The run times recorded in README.md. The make target that checks the
        gain against a 1 ps run is not built yet.
    * - 9
@@ -226,8 +227,8 @@ the fault, or says plainly that the part is not built yet.
        (slow, 105 C, 3.0 V) to 8.6 mA (fast, -40 C, 3.6 V), which gave OP1dB
        5.58 dBm and 0.63 dB of driver compression at the slow-hot crossing and
        89.4 mW at the fast-cold one.
-     - XMP1, a PMOS mirror of a 40 uA leg of the IBIAS mirror, sets the driver current at 5.5 mA (4.3 to 5.6 mA over the corners and temperatures), and XRB still sets Vce. The attempts are in the note on the driver bias from a current source.
-     - The rows p1db_slow_hot and driver_compression_slow_hot of signoff/tiara.toml (ss_cold at 105 C, extracted cores). The driver-only sims of the note read OP1dB 7.12 dBm and 0.49 dB of driver compression there. The crossing records cover the rest.
+     - XMP1, a PMOS mirror of a 10 uA leg of the IBIAS mirror, sets the driver current at 5.6 mA (5.06 to 5.67 mA over the corners and temperatures), and XRB still sets Vce. The attempts are in the note on the driver bias from a current source.
+     - The rows p1db_slow_hot and driver_compression_slow_hot of signoff/tiara.toml (ss_cold at 105 C, extracted cores). The compression run of the note read OP1dB 7.19 dBm and 0.47 dB of driver compression there. The crossing records (doc/crossings.md) cover the rest.
    * - R3-6
      - The main job takes 11 minutes
      - minor
