@@ -25,6 +25,6 @@ Each line is a `signoff sim signoff/tiara.toml compression --corner ss_cold --at
 
 The chosen design gives S21 from 16.11 dB (ss_cold, 105 C) to 22.00 dB (ff_hot, -40 C), with mu at least 1.0077 and the ground-loop rows at most 0.50 and 0.31 (ff_hot). It misses two margins that were aimed for before drawing: S21 of 16.5 dB at ss_cold and 105 C (it reads 16.14 dB, 1.1 dB above the 15 dB limit) and a driver Vce peak of 1.40 V at 3.6 V in the slow, hot case (it reads 1.48 V against the 1.5 V limit). The locked vce_driver row, at 3.6 V and the corner temperatures, reads at most 1.37 V (ss_cold, -40 C). The rows p1db_slow_hot and driver_compression_slow_hot of tiara.toml hold the slow, hot, 3.0 V case.
 
-XMP1 was first drawn as 112 fingers of 8 um. The extraction lists each finger as its own PSP device, which doubled the compression run time, so XMP1 is now 40 fingers of 27.6 um with a second row of well taps below them (latch-up rule LU.a).
+XMP1 was first drawn as 112 fingers of 8 um. The extraction lists each finger as its own PSP device, which doubled the compression run time, so XMP1 is now 43 fingers of 27.6 um with a second row of well taps below them (latch-up rule LU.a). Fingers of 48 um broke that rule even with both rows.
 
 The first leg sank 40 uA through 32 units on the DAC's gate line. Their gate capacitance slowed the line's recovery after a code step, and the sensed drop at ff_hot was still 0.512% from its final value 200 ns after the step (`signoff sim signoff/tiara.toml settling --corner ff_hot`, limit 0.5%). The leg is now 8 units (10 uA) and XMP0 is a single 2 um finger, which gives 0.401% there. At the slow, hot, 3.0 V crossing it still reads 0.520% (see the crossing record).
