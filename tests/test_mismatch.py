@@ -74,7 +74,7 @@ def test_extracted_cores_are_named(tmp_path):
     calibration = calibration_csv(tmp_path, [0.5, -3.0, 4.0])
     result, text = run(tmp_path, calibration, offset_csv(tmp_path, SIGMAS), 3, extra=("--extracted", "core_a core_b"))
     assert result.returncode == 0, result.stderr
-    assert "the drawn cores (core_a, core_b) are simulated from their extraction" in text
+    assert "drawn cores (core_a, core_b) are simulated from their extraction" in text
 
     _, plain = run(tmp_path, calibration, offset_csv(tmp_path, SIGMAS), 3)
     assert "drawn cores" not in plain

@@ -166,8 +166,9 @@ def main(argv=None):
              "(MISMATCH_SAMPLES and OFFSET_SAMPLES set the sample counts)."]
     cores = args.extracted.split()
     if cores:
-        lines[-1] += (f" signoff labels a run by its least-drawn block, and the drawn cores ({', '.join(cores)}) "
-                      "are simulated from their extraction (capacitance only), the other blocks as schematics.")
+        lines[-1] += (" signoff calls the netlists schematic while any block is one. "
+                      f"The drawn cores ({', '.join(cores)}) are simulated from their extraction (capacitance only), "
+                      "the other blocks as schematics.")
     lines.append("")
     lines += ["## Calibration at tt", ""]
     lines += distribution("iq_error_pct", "%", iq_error, 1.0)
