@@ -42,8 +42,8 @@ let driver_ic_ma = 1000*@q.xdut.xq1.qnpn13g2[ic]
 let driver_vce_v = v(drive) - v(xdut.emit)
 echo "driver_ic_ma = $&driver_ic_ma"
 echo "driver_vce_v = $&driver_vce_v"
-if driver_ic_ma < 3 | driver_ic_ma > 6
-  echo "error: driver current far from 4.5 mA"
+if driver_ic_ma < 3.5 | driver_ic_ma > 8
+  echo "error: driver current far from its 5.5 to 6 mA"
   set failed = 1
 end
 

@@ -227,8 +227,8 @@ the fault, or says plainly that the part is not built yet.
        (slow, 105 C, 3.0 V) to 8.6 mA (fast, -40 C, 3.6 V), which gave OP1dB
        5.58 dBm and 0.63 dB of driver compression at the slow-hot crossing and
        89.4 mW at the fast-cold one.
-     - XMP1, a PMOS mirror of a 10 uA leg of the IBIAS mirror, sets the driver current at 5.6 mA (5.06 to 5.67 mA over the corners and temperatures), and XRB still sets Vce. The attempts are in the note on the driver bias from a current source.
-     - The rows p1db_slow_hot and driver_compression_slow_hot of signoff/tiara.toml (ss_cold at 105 C, extracted cores). The compression run of the note read OP1dB 7.19 dBm and 0.47 dB of driver compression there. The crossing records (doc/crossings.md) cover the rest.
+     - XMP1, a PMOS mirror of a 10 uA leg of the IBIAS mirror, sets the driver current at about 6.1 mA, and XRB still sets Vce. The attempts are in the note on the driver bias from a current source.
+     - The rows p1db_slow_hot and driver_compression_slow_hot of signoff/tiara.toml (ss_cold at 105 C, extracted cores). The compression run of the note read OP1dB 7.38 dBm and 0.46 dB of driver compression there. The crossing records (doc/crossings.md) cover the rest.
    * - R3-6
      - The main job takes 11 minutes
      - minor

@@ -10,11 +10,11 @@ XRSI RFIN isnub VSS rsil w=4u l=10.2u       ; 20 ohm, loss above 5 GHz for the s
 XCSI isnub VCC cap_cmim w=20u l=20u         ; 0.6 pF, -j110 ohm at 2.4 GHz
 
 * Common-emitter stage
-XQ1 OUT base emit VSS npn13G2 Nx=4          ; 5.5 mA from the current source, ikf 9 mA
+XQ1 OUT base emit VSS npn13G2 Nx=4          ; 6.1 mA from the current source, ikf 9 mA
 * The rhigh part falls with temperature while the output stage's rsil emitter resistors rise, so the chain gain stays flat.
 XRE emit emit_mid VSS rppd w=24.2u l=0.6u   ; 9.3 ohm of the 32.5 ohm degeneration, stable part
 XRE2 emit_mid VSS VSS rhigh w=63.1u l=0.96u ; 23.2 ohm, rhigh for its -2300 ppm/K, at the shortest length its PCell draws
-XRB OUT base VSS rppd w=1u l=28.7u          ; 7.5 kohm collector-feedback bias, Vce near Vbe + 0.1 V
+XRB OUT base VSS rppd w=1u l=26u            ; 6.8 kohm collector-feedback bias, Vce near Vbe + 0.1 V
 
 * Shunt feedback
 XRF OUT fb VSS rsil w=2u l=106u             ; 375 ohm, sets the input resistance and the driver gain
@@ -31,7 +31,7 @@ XCD OUT VSS cap_cmim w=16u l=16u            ; 0.4 pF roll-off above the band
 * and temperature. It feeds OUT through the damping resistor, and its drain capacitance to VCC (about 0.25 pF as drawn)
 * takes the place of the damping capacitor, which above the band ties DRIVE to the bench ground held by VCC.
 XMP0 PBIAS PBIAS VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode of the 10 uA leg
-XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=1186.8u l=1u ng=43 ad=225.49p as=225.49p pd=1203.14u ps=1203.14u ; 593 times the diode, 5.5 mA
+XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=1297.2u l=1u ng=47 ad=246.47p as=246.47p pd=1315.06u ps=1315.06u ; 648 times the diode, 6.1 mA
 XCPB PBIAS VCC cap_cmim w=26u l=26u         ; 1 pF, holds the gate against the drain swing
 XRDMP OUT damp VSS rsil w=2u l=56u          ; 200 ohm, isolates the source's capacitance in the band
 

@@ -28,7 +28,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 
 | Block | File | Function |
 |---|---|---|
-| pa_driver | spice/pa_driver.spice, layout/pa_driver.py | npn13G2 common-emitter stage with emitter degeneration and RC shunt feedback, its 5.5 mA set by a PMOS mirror of IBIAS and its Vce by collector-to-base feedback, input DC block. Drawn and extracted (capacitance only) |
+| pa_driver | spice/pa_driver.spice, layout/pa_driver.py | npn13G2 common-emitter stage with emitter degeneration and RC shunt feedback, its 6.1 mA set by a PMOS mirror of IBIAS and its Vce by collector-to-base feedback, input DC block. Drawn and extracted (capacitance only) |
 | pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 64 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
 | bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell that is off while EN is high and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS, and a 10 uA leg that feeds the driver's PMOS mirror (PBIAS) |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |

@@ -1,6 +1,6 @@
 # Crossings, start-up and drift
 
-The sign-off corners move process, supply and temperature together (tt, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 105 C). The specification also asks for each block's short benches at the crossings that its ranges allow, where a slow part meets a high supply or fast transistors meet slow passives. This file records those runs, the start-up cases at tt and the drift of Iq after calibration. Every figure here comes from `make crossings JOBS=3` on commit ddfa03b, with both drawn cores (pa_driver and pa_output) extracted (capacitance only), as the `layout` keys of bench/crossings.toml give, and bias_dac and sense_comparator as schematics. All 70 runs finished and none failed.
+The sign-off corners move process, supply and temperature together (tt, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 105 C). The specification also asks for each block's short benches at the crossings that its ranges allow, where a slow part meets a high supply or fast transistors meet slow passives. This file records those runs, the start-up cases at tt and the drift of Iq after calibration. Every figure here comes from `make crossings JOBS=3` on commit ddfa03b, with both drawn cores (pa_driver and pa_output) extracted (capacitance only), as the `layout` keys of bench/crossings.toml give, and bias_dac and sense_comparator as schematics. All 70 runs finished and none failed. After this run the driver current was raised from 5.5 to 6.1 mA, because the whole CI run read 0.506 dB of driver compression at ff_hot (see the note on the driver bias from a current source). The crossings were not run again on that design.
 
 ## Corners
 
