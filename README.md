@@ -54,28 +54,28 @@ The search starts on the first rising CLK edge after RST_N rises and decides one
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/tiara.toml` on commit 9ababa5 (verdict SIGNOFF OPEN, 11.5 minutes on 8 cores), and every one was simulated on the schematic: no block is drawn yet, so nothing here is from an extracted layout. The rows s21 to function are the specification's, and the rows from ground_loop on are the project's own. Each row's worst figure is taken over the three corners (tt at 3.3 V and 27 C, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 105 C), over -40, 27 and 105 C where the row names temperatures, at 3.6 V where it names vdd, and over 20 fixed-seed mismatch samples at tt where it names samples.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 242dae4, with an empty HOME and nothing else running. It took 16.7 minutes on 8 cores (the tiara spec check 977 s). Both RF cores, pa_driver and pa_output, were simulated from their extraction (capacitance only), and bias_dac and sense_comparator as schematics with estimated wire loads. signoff calls such a run "on the schematic" while any block is a schematic. pa_driver and pa_output ended in SIGNOFF PASS (zero DRC errors, an LVS match and their own rows), and tiara in SIGNOFF OPEN with 25 of 33 items passed and the other 8 on signoff/pending. Both planted faults were caught. The rows s21 to function are the specification's, and the rows from ground_loop on are the project's own. Each row's worst figure is taken over the three corners (tt at 3.3 V and 27 C, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 105 C), over -40, 27 and 105 C where the row names temperatures, at 3.6 V where it names vdd, and over 20 fixed-seed mismatch samples at tt where it names samples.
 
 | Row | Limit | Worst figure | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| s21 | at least 15 | 15.948 | dB | ss_cold temp=-40 | 15.948 to 19.724 | met |
-| s11 | at most -8 | -14.592 | dB | ff_hot temp=-40 | -22.087 to -14.592 | met |
-| mu | at least 1 | 1.0081 |  | ff_hot temp=-40 | 1.0081 to 1.0096 | met |
-| p1db | at least 5 | 8.1547 | dBm | ss_cold | 8.1547 to 9.1582 | met |
-| vce_driver | at most 1.5 | 1.4472 | V | ss_cold vdd=3.6 | 1.2248 to 1.4472 | met |
-| vce_output | at most 1.5 | 1.3401 | V | ff_hot vdd=3.6 | 1.149 to 1.3401 | met |
-| vcb_cascode | at most 3.5 | 2.8799 | V | ff_hot vdd=3.6 | 2.8383 to 2.8799 | met |
-| power | at most 80 | 67.097 | mW | tt | 67.097 to 67.097 | met |
-| hd2 | at most -35 | -32.773 | dBc | tt | -32.773 to -32.773 | missed (stretch) |
+| s21 | at least 15 | 16.121 | dB | ss_cold temp=105 | 16.121 to 21.922 | met |
+| s11 | at most -8 | -10.9 | dB | ff_hot temp=-40 | -22.821 to -10.9 | met |
+| mu | at least 1 | 1.0077 |  | ff_hot temp=-40 | 1.0077 to 1.0088 | met |
+| p1db | at least 5 | 8.5966 | dBm | ss_cold | 8.5966 to 9.3576 | met |
+| vce_driver | at most 1.5 | 1.4244 | V | ss_cold vdd=3.6 | 1.1964 to 1.4244 | met |
+| vce_output | at most 1.5 | 1.3314 | V | ff_hot vdd=3.6 | 1.1512 to 1.3314 | met |
+| vcb_cascode | at most 3.5 | 2.8878 | V | ss_cold vdd=3.6 | 2.8508 to 2.8878 | met |
+| power | at most 80 | 69.399 | mW | tt | 69.399 to 69.399 | met |
+| hd2 | at most -35 | -30.788 | dBc | tt | -30.788 to -30.788 | missed (stretch) |
 | startup | at least 1 | 1 |  | tt | 1 to 1 | met |
 | search_cycles | at most 8 | 7 | cycles | tt | 7 to 7 | met |
-| iq_error | at least -6, at most 6 | -0.58179 | % | ss_cold | -0.58179 to -0.11969 | met |
-| iq_error_mismatch | at least -6, at most 6 | -1.7347 | % | tt sample 13 | -1.7347 to 0.2383 | met |
+| iq_error | at least -6, at most 6 | -0.59111 | % | ss_cold | -0.59111 to -0.13103 | met |
+| iq_error_mismatch | at least -6, at most 6 | 1.3336 | % | tt sample 6 | -1.2341 to 1.3336 | met |
 | search_cycles_mismatch | at most 8 | 7 | cycles | tt sample 1 | 7 to 7 | met |
-| iq_error_before | no limit | -0.12124 | % | tt | -4.517 to 5.3501 | measured (stretch) |
-| iq_error_before_mismatch | no limit | -1.0765 | % | tt sample 1 | -3.6773 to 5.7585 | measured (stretch) |
-| function_typical | at least 15 | 18.085 | dB | tt | 18.085 to 18.085 | met |
-| function | at least 15 | 15.942 | dB | ss_cold | 15.942 to 19.607 | met |
+| iq_error_before | no limit | -0.11482 | % | tt | -4.5076 to 5.3469 | measured (stretch) |
+| iq_error_before_mismatch | no limit | 1.1536 | % | tt sample 1 | -5.8153 to 5.9789 | measured (stretch) |
+| function_typical | at least 15 | 19.344 | dB | tt | 19.344 to 19.344 | met |
+| function | at least 15 | 16.557 | dB | ss_cold | 16.557 to 21.435 | met |
 | model_p1db | at least -1, at most 1 |  | dB |  |  | not built yet (signoff/pending) |
 | logic_bench | at most 0 |  |  |  |  | not built yet (signoff/pending) |
 | logic_reset | at most 0 |  |  |  |  | not built yet (signoff/pending) |
@@ -84,20 +84,23 @@ Every figure below comes from one whole run of `signoff run signoff/tiara.toml` 
 | logic_setup_fast | at least 0 |  | ns |  |  | not built yet (signoff/pending) |
 | logic_hold_fast | at least 0 |  | ns |  |  | not built yet (signoff/pending) |
 | logic_route | at most 0 |  |  |  |  | not built yet (signoff/pending) |
-| ground_loop | at most 1 | 0.52626 |  | ff_hot temp=105 | 0.30517 to 0.52626 | met |
-| ground_loop_crossing | at most 0.5 | 0.40702 |  | ff_hot temp=105 | 0.046696 to 0.40702 | met |
-| kick_decay | at most 1 | 1.7919e-06 |  | ss_cold | 7.6976e-07 to 1.7919e-06 | met |
+| ground_loop | at most 1 | 0.49586 |  | ff_hot temp=105 | 0.30554 to 0.49586 | met |
+| ground_loop_crossing | at most 0.5 | 0.28846 |  | ff_hot temp=27 | 0.11035 to 0.28846 | met |
+| kick_decay | at most 1 | 1.2227e-06 |  | ss_cold | 8.0113e-07 to 1.2227e-06 | met |
 | iref_open_fault | at least 1 | 1 |  | tt | 1 to 1 | met |
 | comparator_offset_sigma | at most 0.7 | 0.4845 | mV | tt, sigma of 20 samples | 0.4845 to 0.4845 | met |
-| driver_compression | at most 0.5 | 0.4091 | dB | ff_hot | 0.3071 to 0.4091 | met |
-| iq_settling | at most 0.5 | 0.35787 | % | ff_hot | 0.105 to 0.35787 | met |
+| driver_compression | at most 0.5 | 0.4739 | dB | ff_hot | 0.2802 to 0.4739 | met |
+| p1db_slow_hot | at least 5 | 7.3827 | dBm | ss_cold temp=105 | 7.3827 to 7.3827 | met |
+| driver_compression_slow_hot | at most 0.5 | 0.4584 | dB | ss_cold temp=105 | 0.4584 to 0.4584 | met |
+| iq_settling | at most 0.5 | 0.40136 | % | ff_hot | 0.15372 to 0.40136 | met |
 | comparator_hold | at most 0 | 0 |  | tt | 0 to 0 | met |
 
-pa_output has been drawn since that run, and every row of tiara.toml is now judged with it extracted (capacitance only). No whole run with the extracted core is recorded in this table yet. At tt, `signoff sim signoff/tiara.toml sparam groundloop kick --corner tt` with pa_output extracted gave S21 17.33 to 17.86 dB and S11 -17.05 to -17.99 dB over -40, 27 and 105 C, mu_min 1.0085, ground_loop 0.414, ground_loop_crossing 0.193 and kick_decay 1.13e-6, and `signoff sim signoff/tiara.toml compression --corner tt` gave OP1dB 8.41 dBm (8.61 dBm on the schematic without wire-load estimates), power 66.7 mW and HD2 -33.2 dBc. One compression run on the extracted core took about 11 to 13 minutes on one core. `signoff run signoff/pa_output.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, the output_gm row (54.1 to 61.8 mS over the three corners, extracted) and the planted layout fault caught by LVS.
+| Configuration | Row | Figures over tt, ss_cold, ff_hot | Limit |
+|---|---|---|---|
+| signoff/pa_driver.toml | driver_gain (DRIVE over the source EMF at 2.4 GHz) | 0.708 (ss_cold) to 1.433 V/V, met | 0.6 to 1.75 V/V |
+| signoff/pa_output.toml | output_gm | 54.1 (ff_hot) to 61.8 mS, met | 45 to 75 mS |
 
-A whole `.ci/run` on a clean clone of commit a4f9b75, with pa_output extracted, ended with SIGNOFF PASS for pa_output and SIGNOFF OPEN for tiara (23 of 31 items passed, the other 8 on signoff/pending). Its worst figures over the three corners were S21 15.57 dB, S11 -13.64 dB, mu 1.008, OP1dB 7.95 dBm, driver Vce 1.478 V, CE Vce 1.334 V, cascode Vcb 2.882 V, power 66.7 mW at tt, HD2 -33.2 dBc at tt (stretch, missed), Iq error -0.58% at the corners and -1.49% over 20 samples, 7 search cycles, function gain 15.59 dB (17.85 dB at tt), ground_loop 0.500, ground_loop_crossing 0.311, kick_decay 1.6e-6, comparator offset sigma 0.48 mV, driver compression 0.45 dB and sensed-drop settling 0.36%. The tiara configuration took 41 minutes there, while other simulations were loading the machine. A second `.ci/run` on a clean clone of commit bf8dff3, with nothing else running, ended with the same verdicts, its tiara spec check took 34 minutes, and the whole run about 48 minutes, which is over the 30-minute aim for CI.
-
-The second harmonic misses its stretch target, which gates nothing. The logic and model rows stand open on signoff/pending until their benches are built.
+The second harmonic misses its stretch target (-30.8 dBc at tt), which gates nothing. The model and logic rows stand open on signoff/pending until their benches are built. Beyond the locked rows, the margins aimed for before the cores were drawn are partly missed: S21 is 16.12 dB at ss_cold and 105 C (aim 16.5 dB), the driver's Vce peak is 1.424 V at ss_cold and 3.6 V (aim 1.40 V), and S21 reaches 21.9 dB at ff_hot and -40 C, above the 20 dB ceiling of the plan, while the ground-loop rows it protects hold (0.496 and 0.288). The note on the driver bias from a current source records the attempts. The crossing records are in doc/crossings.md and the 200-sample mismatch record in doc/mismatch.md.
 
 ## Tools and set-up
 
@@ -134,7 +137,7 @@ Two longer records run outside CI, and each is one command:
 | `make crossings` | every block's short benches and the compression and calibration benches at the seven crossings of bench/crossings.toml, then the start-up cases and the drift deck at tt | build/crossings/ (logs and summary.md, from tools/crossings.py), recorded by hand in doc/crossings.md |
 | `make mismatch` | the calibration bench at tt over 200 fixed-seed mismatch samples, and the comparator offset bench over 20 samples at tt, ss_cold and ff_hot | doc/mismatch.md, from tools/mismatch.py |
 
-Both take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
+Both take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit ddfa03b, `make crossings JOBS=3` took 24 minutes and `make mismatch JOBS=5` 51 minutes, side by side on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
 
 ## Testbenches
 
