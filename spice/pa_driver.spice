@@ -28,7 +28,7 @@ XCD OUT VSS cap_cmim w=16u l=16u            ; 0.4 pF roll-off above the band
 
 * Collector current source
 * A PMOS mirror of IBIAS sets Ic, so the driver's current and gain no longer follow VCC, the resistor corners
-* and temperature. It feeds OUT through the damping resistor, and its drain capacitance to VCC (about 0.25 pF as drawn)
+* and temperature. It feeds OUT through the damping resistor, and its drain capacitance to VCC (a few tenths of a pF as drawn)
 * takes the place of the damping capacitor, which above the band ties DRIVE to the bench ground held by VCC.
 XMP0 PBIAS PBIAS VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode of the 10 uA leg
 XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=1297.2u l=1u ng=47 ad=246.47p as=246.47p pd=1315.06u ps=1315.06u ; 648 times the diode, 6.1 mA
