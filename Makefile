@@ -9,7 +9,8 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test schedule signoff check calibration crossings mismatch layout layout-pictures clean
+.PHONY: all rtl test schedule signoff check calibration crossings mismatch gain-1ps-check datasheet-plots layout \
+	layout-pictures clean
 
 all: rtl
 
@@ -121,6 +122,27 @@ mismatch: rtl layout
 		--offset-samples $(OFFSET_SAMPLES) --commit $$commit --extracted "$(notdir $(basename $(LAYOUTS)))" \
 		--out doc/mismatch.md || status=1; \
 	exit $$status
+
+# Calibration tone gain against a 1 ps run at tt, recorded in doc/gain_1ps_check.md
+gain-1ps-check: rtl layout
+	@mkdir -p $(BUILD)/gain_check
+	@status=0; commit=$$(git describe --always --dirty); \
+	signoff sim signoff/tiara.toml calibration --corner tt --samples 0 --out $(BUILD)/gain_check/calibration \
+		| tee $(BUILD)/gain_check/calibration.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	signoff sim bench/crossings.toml tone_1ps --corner tt --out $(BUILD)/gain_check/tone | tee $(BUILD)/gain_check/tone.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(PYTHON) tools/gain_check.py --calibration $(BUILD)/gain_check/calibration/spec/calibration/tt \
+		--tone $(BUILD)/gain_check/tone/spec/tone_1ps/tt --commit $$commit \
+		--extracted "$(notdir $(basename $(LAYOUTS)))" --out doc/gain_1ps_check.md || status=1; \
+	exit $$status
+
+# Datasheet plots from the last whole signoff run (RUN names it in each footer)
+RUN ?= the signoff run in $(BUILD)/signoff/tiara
+
+datasheet-plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/datasheet_plots.py --run $(BUILD)/signoff/tiara/spec --label "$(RUN)" --out doc
 
 clean:
 	rm -f $(BUILD)/cal_sar.vvp $(LAYOUTS)

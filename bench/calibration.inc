@@ -75,6 +75,7 @@ tran 0.1n 4.760333u 0 0.5n
 
 let half = logic_level/2
 let iq = i(v.xboard.viq)
+let done_value = v(done) gt half
 
 * Read Iq before and after the search
 meas tran iq_before avg iq from=1.40u to=1.45u
@@ -107,7 +108,9 @@ let i_rref_ua = (iref_level + v_iref/300e6)*1e6
 print done fault code search_cycles
 print iq_error_pct iq_error_before_pct i_rref_ua iq_target_ma
 
-* Keep the tone for the post script
+* Keep the tone for the post script, and the search trace for the datasheet
 let v_load = v(rfload)
 wrdata calibration.dat v_load
+let code_value = 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
+wrdata calibration_trace.dat code_value iq done_value
 .endc

@@ -74,6 +74,13 @@ if s21_db = -999 | s11_db = -999
   echo "error: S-parameter measurement failed"
   set failed = 1
 end
+* Keep the traces at the calibrated code for the datasheet
+let s21_trace = vdb(s_2_1)
+let s11_trace = vdb(s_1_1)
+let mu_trace = mu
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.dat s21_trace s11_trace mu_trace
 echo "s21_db = $&s21_db"
 echo "s11_db = $&s11_db"
 echo "s22_db = $&s22_db"

@@ -15,6 +15,8 @@ def main(argv=None):
     parser.add_argument("--pin-dbm", type=float, default=-25.0, help="available input power")
     parser.add_argument("--f0", type=float, default=2.4e9)
     parser.add_argument("--periods", type=int, default=10)
+    parser.add_argument("--file", default="calibration.dat", help="data file in $SIGNOFF_DIR when no path is given")
+    parser.add_argument("--name", default="gain_db", help="name of the printed figure")
     args = parser.parse_args(argv)
 
     data = args.data
@@ -22,7 +24,7 @@ def main(argv=None):
         if not os.environ.get("SIGNOFF_DIR"):
             print("error: give the data file or set SIGNOFF_DIR", file=sys.stderr)
             return 1
-        data = os.path.join(os.environ["SIGNOFF_DIR"], "calibration.dat")
+        data = os.path.join(os.environ["SIGNOFF_DIR"], args.file)
 
     try:
         print(f"reading {data}")
@@ -38,7 +40,7 @@ def main(argv=None):
         return 1
 
     print(f"tone of {args.periods} periods ending at {time[-1] * 1e6:.4f} us: pout {pout:.2f} dBm")
-    print(f"gain_db = {pout - args.pin_dbm:.3f}")
+    print(f"{args.name} = {pout - args.pin_dbm:.3f}")
     return 0
 
 
