@@ -9,7 +9,7 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test schedule signoff check calibration crossings mismatch layout layout-pictures clean
+.PHONY: all rtl logic test schedule signoff check calibration crossings mismatch layout layout-pictures clean
 
 all: rtl
 
@@ -22,6 +22,10 @@ $(BUILD)/cal_sar.vvp: rtl/cal_sar.sv | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# Run the logic testbench and the reset test in Icarus; each case's log stays in the run folder
+logic:
+	signoff sim signoff/tiara.toml logic_bench logic_reset --corner tt --out $(BUILD)/logic
 
 # Write the compression drive and its step table
 schedule:
