@@ -100,7 +100,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 242
 | signoff/pa_driver.toml | driver_gain (DRIVE over the source EMF at 2.4 GHz) | 0.708 (ss_cold) to 1.433 V/V, met | 0.6 to 1.75 V/V |
 | signoff/pa_output.toml | output_gm | 54.1 (ff_hot) to 61.8 mS, met | 45 to 75 mS |
 
-The second harmonic misses its stretch target (-30.8 dBc at tt), which gates nothing. The model and logic rows stand open on signoff/pending until their benches are built. Beyond the locked rows, the margins aimed for before the cores were drawn are partly missed: S21 is 16.12 dB at ss_cold and 105 C (aim 16.5 dB), the driver's Vce peak is 1.424 V at ss_cold and 3.6 V (aim 1.40 V), and S21 reaches 21.9 dB at ff_hot and -40 C, above the 20 dB ceiling of the plan, while the ground-loop rows it protects hold (0.496 and 0.288). The note on the driver bias from a current source records the attempts. The crossing records are in doc/crossings.md and the 200-sample mismatch record in doc/mismatch.md.
+The second harmonic misses its stretch target (-30.8 dBc at tt), which gates nothing. The model and logic rows were not built at that commit. The figures of the two logic benches are given under Calibration logic, and the model and flow rows stand open on signoff/pending. Beyond the locked rows, the margins aimed for before the cores were drawn are partly missed: S21 is 16.12 dB at ss_cold and 105 C (aim 16.5 dB), the driver's Vce peak is 1.424 V at ss_cold and 3.6 V (aim 1.40 V), and S21 reaches 21.9 dB at ff_hot and -40 C, above the 20 dB ceiling of the plan, while the ground-loop rows it protects hold (0.496 and 0.288). The note on the driver bias from a current source records the attempts. The crossing records are in doc/crossings.md and the 200-sample mismatch record in doc/mismatch.md.
 
 ## Tools and set-up
 
@@ -110,7 +110,7 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off. It runs every bench at every corner and mismatch sample and judges each row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending |
 | ngspice 45 with XSPICE d_cosim | every bench, with cal_sar under Icarus in the calibration bench |
-| Icarus Verilog 13 | builds cal_sar for d_cosim |
+| Icarus Verilog 13 | builds cal_sar for d_cosim and runs the logic testbenches |
 | IHP SG13G2 PDK under $PDK_ROOT | device models and the kit's logic cells |
 | Python 3 with numpy and pytest | the measurement code in tools/ and its tests |
 | KLayout's Python module ($PYTHON_EXE) | draws the RF cores from the kit's fixed npn13G2 cell and its PCells (`make layout`) and renders their pictures |
@@ -154,6 +154,8 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | comparator_offset | bench/comparator_offset.sp | the comparator's own input offset, by bisection |
 | comparator_hold | bench/comparator_hold.sp | decisions that are wrong or do not hold through the rising CLK edge |
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
+| logic_bench | tb/cal_sar_tb.sv, by tb/run.sh | failed checks of cal_sar searching against the model's plant |
+| logic_reset | tb/cal_sar_reset_tb.sv, by tb/run.sh | output bits of cal_sar that are X or Z after reset |
 | output_gm | bench/pa_output_gm.sp | pa_output alone (signoff/pa_output.toml): its transconductance at 2.4 GHz into 100 ohm with 0.3 nH in its ground |
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
@@ -166,6 +168,49 @@ The small-signal and compression benches find the calibrated code with a DC bise
 
 The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes.
 
+### Calibration logic
+
+cal_sar is verified in Icarus by two testbenches in tb/. Both are command benches of signoff/tiara.toml that run at tt alone, because the RTL has no process corner. tb/run.sh compiles a testbench with rtl/cal_sar.sv and model/tiara_model.sv into $SIGNOFF_DIR (build/ when it is unset) and runs it. It fails when the compilation fails or when the run ends before it prints its figure, while a failed check is only counted in the figure. Run both with
+
+```
+make logic
+```
+
+which calls `signoff sim` on logic_bench and logic_reset, fails if a row is missed and leaves each testbench's log with one line for each case in build/logic/spec/BENCH/tt/. No build step is needed, because tb/run.sh compiles cal_sar from source.
+
+The testbench tb/cal_sar_tb.sv runs cal_sar against the model's tiara_plant with its default parameters, at a 2 MHz CLK with RST_N released on a falling CLK edge. The comparator's target is moved with IREF. It prints `failures`, the number of checks that failed.
+
+| Cases | Expected end |
+|---|---|
+| 189 targets, a quarter, a half and three quarters of a step above the Iq of each code from 0 to 62 | the ideal code |
+| 10 targets from a quarter step to 16 steps below code 0 and above code 63, and IREF open | code 0 or 63 with FAULT |
+| CMP stuck at 0 and at 1, forced between plant and cal_sar | code 63 and code 0, both with FAULT |
+| RST_N asserted 99 ns (CLK high) and 349 ns (CLK low) after each of rising edges 1 to 7, then a new search | reset values 1 ns after RST_N falls, then the ideal code |
+| CLK stopped for 5 us after each of rising edges 1 to 6, held high, or held low after the next falling edge | outputs held through the stop, then the ideal code |
+
+In every search the testbench checks that no output is X or Z after each rising edge, that EN stays high until DONE, that DONE rises on the 7th rising edge after the release (the specification allows 8 cycles), that the code equals the ideal code and that FAULT is high exactly when the code is 0 or 63. EN must be low with DONE, and code, DONE and FAULT must hold for two more cycles. The ideal code is the largest code whose Iq is at or below the plant's threshold, or code 0 when no code qualifies. Iq is tabulated from the model's own tiara_iq with the half step off, as during a search. The tolerance is zero codes, because the model's comparator has neither noise nor hysteresis and every target lies at least a quarter step from the Iq of a code. A search without DONE counts as failed checks, and a run that has not ended after 50 ms of simulated time prints its figure with one more failure.
+
+The reset test tb/cal_sar_reset_tb.sv powers cal_sar up six times, with CLK running, stopped low and stopped high, each with CMP from the plant and with CMP held at X. Every input is X until a case starts. RST_N is then asserted for 2 us and released, on a falling CLK edge when CLK runs, and a stopped CLK starts 1 us after the release. The test prints `unknown_outputs`, the number of output bits (code[5:0], EN, DONE, FAULT) that are X or Z at these instants:
+
+| Instant | Cases |
+|---|---|
+| 1 ns after RST_N falls | all |
+| at the release of RST_N, and 1 ns after it | all |
+| 1 us after the release, before a stopped CLK starts | CLK stopped |
+| 1 ns after the first rising CLK edge after the release, where the search starts at code 32 without reading CMP | all |
+| 1 ns after rising edges 2 to 9, through DONE and two held cycles | CMP from the plant |
+
+With CMP at X the code after the second rising edge depends on CMP and is X by design, so those cases end after the first edge. Note that the flip-flops of cal_sar act on an edge of RST_N or CLK, so in simulation a reset that is already low at time zero leaves every output X until the first rising CLK edge. The test therefore drives RST_N low after the inputs have been X, as a pin does while the logic supply comes up.
+
+The planted fault tests/faults/fault_from_undecided_code.patch takes FAULT from the code before bit 0 is decided. It is caught by logic_bench, which then reads `failures = 13` (the searches that end at code 0 or 62), against 0 without it.
+
+| Row | Figure | Limit | Cases |
+|---|---|---|---|
+| logic_bench | 0 | at most 0 | 228 searches, 5578 checks |
+| logic_reset | 0 | at most 0 | 6 power-ups, 52 instants |
+
+Both figures come from `make logic` on commit 34cdf36, from RTL in Icarus 13 with the model's plant.
+
 ## Repository
 
 | Folder | Holds |
@@ -173,11 +218,12 @@ The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
 | bench/ | the board and the ngspice decks, the generated compression drive, and crossings.toml, the configuration of the crossings |
 | rtl/ | cal_sar |
+| tb/ | the logic testbench and reset test of cal_sar, and tb/run.sh, which compiles and runs either in Icarus |
 | layout/ | one KLayout script for each drawn core (`make layout` writes build/gds/, never committed) and the picture script |
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
-| signoff/ | tiara.toml (with the planted fault in the stability network), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
+| signoff/ | tiara.toml (with the planted faults in the stability network and in cal_sar), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
 | doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met, pa_driver.png and pa_output.png (made by `make layout-pictures` from the GDS) |
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the model and logic faults, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the OpenROAD flow of cal_sar, the model fault, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
