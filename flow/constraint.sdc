@@ -1,0 +1,41 @@
+# cal_sar constraints
+
+current_design cal_sar
+
+# Define the 2 MHz calibration clock
+set clk_period 500.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# Derate every cell and net delay by 5%
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive the inputs
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
+
+# Time the comparator decision from the falling edge
+# The SR latch takes each decision when CLK falls and holds it until the next fall, and the next
+# rising edge samples it. The slowest decision in the crossings record took 10.5 ns, so 20 ns
+# after the falling edge is allowed.
+set_input_delay -clock clk -clock_fall -max 20.0 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
+
+# Time the reset release from the falling edge
+# rst_n is an asynchronous reset that is released on a falling CLK edge, so recovery and removal
+# are checked against the rising edges on either side with the same 20 ns as cmp.
+set_input_delay -clock clk -clock_fall -max 20.0 [get_ports rst_n]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports rst_n]
+
+# Settle every output within 20 ns of the rising edge
+# The DAC and the sensed drop then keep more than 200 ns of the high phase before the strobe.
+set_output_delay -clock clk -max [expr {$clk_period - 20.0}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Load the outputs (pF)
+# CODE5 drives the gate of the largest DAC switch (64 um by 0.5 um, thick oxide) and its wire.
+set_load 0.2 [get_ports {code[*]}]
+set_load 0.02 [get_ports en]
+set_load 0.01 [get_ports {done fault}]
