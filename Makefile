@@ -9,7 +9,7 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test schedule signoff check calibration crossings mismatch layout layout-pictures clean
+.PHONY: all rtl flow test schedule signoff check calibration crossings mismatch layout layout-pictures clean
 
 all: rtl
 
@@ -22,6 +22,12 @@ $(BUILD)/cal_sar.vvp: rtl/cal_sar.sv | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# Take cal_sar through the stock OpenROAD flow and print its slack and routing violations
+FLOW_CORES ?= 2
+
+flow:
+	NUM_CORES=$(FLOW_CORES) flow/run.sh
 
 # Write the compression drive and its step table
 schedule:
