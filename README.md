@@ -115,6 +115,7 @@ The project needs these tools on the machine:
 | Python 3 with numpy and pytest | the measurement code in tools/ and its tests |
 | KLayout's Python module ($PYTHON_EXE) | draws the RF cores from the kit's fixed npn13G2 cell and its PCells (`make layout`) and renders their pictures |
 | Magic and Netgen | used by `signoff` to extract and compare the drawn cores |
+| OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD and Yosys | takes cal_sar to a routed layout on the ihp-sg13g2 platform and times it (`make flow`) |
 
 On a fresh machine, two commands do everything. The first runs the main job, the whole circuit calibrating itself at the typical corner without mismatch samples and printing its figures, in a few minutes:
 
@@ -166,6 +167,46 @@ The small-signal and compression benches find the calibrated code with a DC bise
 
 The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes.
 
+## Calibration logic flow
+
+flow/run.sh takes cal_sar from rtl/cal_sar.sv to a routed GDS with the stock OpenROAD-flow-scripts in $FLOW_HOME on its ihp-sg13g2 platform, then times the routed block at each corner and prints the figures of the rows logic_setup_slow to logic_route. Run it with:
+
+```
+make flow
+```
+
+It empties and uses build/flow/orfs, or $SIGNOFF_DIR/orfs when signoff runs it as the command bench logic_flow, on FLOW_CORES cores (default 2). `signoff sim signoff/tiara.toml logic_flow --corner tt` runs the same script and judges the five rows. The flow's own `make lvs` fails as installed, and neither DRC nor LVS of this block is a row, so the script calls neither.
+
+Yosys reads the SystemVerilog with its built-in slang frontend (SYNTH_HDL_FRONTEND = slang). The flow repairs timing at two corners that span the VDD_LOGIC range:
+
+| Corner | Liberty | Supply | Temperature |
+|---|---|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C | 1.08 V | 125 C |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | 1.32 V | -40 C |
+
+flow/constraint.sdc holds these constraints:
+
+| Port | Constraint |
+|---|---|
+| clk | 500 ns period (2 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| cmp | valid 0 to 20 ns after the falling CLK edge, sampled on the next rising edge (the slowest decision in the crossings record took 10.5 ns) |
+| rst_n | asynchronous reset, released 0 to 20 ns after a falling CLK edge, with recovery and removal timed |
+| code, en, done, fault | valid within 20 ns of the rising edge, with 0.2 pF on each code bit (the largest DAC switch gate), 0.02 pF on en and 0.01 pF on done and fault |
+
+Every cell and net delay is derated by 5% (late 1.05, early 0.95) in the SDC, so both the flow's repair and the printed slack include it. After the flow, flow/slack.tcl opens the final database with one corner's Liberty alone, reads the SDC and the parasitics that the flow extracted with OpenRCX (the platform has one set of RC rules, used at both corners), fails if a loaded net has no parasitics, and prints the worst setup and hold slack. Recovery and removal of the reset are counted with setup and hold. route_violations is the count in detailed routing's report, which must agree with the router's last count in its log. The script exits non-zero when the flow fails or any figure is missing.
+
+On commit 7473438, `signoff sim signoff/tiara.toml logic_flow --corner tt` took 59 s on 2 cores of the shared machine and read these figures from the routed layout with extracted parasitics:
+
+| Figure | Value |
+|---|---|
+| setup_slack_slow_ns | 17.979 ns |
+| hold_slack_slow_ns | 0.404 ns |
+| setup_slack_fast_ns | 19.044 ns |
+| hold_slack_fast_ns | 0.141 ns |
+| route_violations | 0 |
+
+The worst setup paths are the code outputs against their 20 ns budget. The worst hold paths run between registers.
+
 ## Repository
 
 | Folder | Holds |
@@ -173,6 +214,7 @@ The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
 | bench/ | the board and the ngspice decks, the generated compression drive, and crossings.toml, the configuration of the crossings |
 | rtl/ | cal_sar |
+| flow/ | the OpenROAD flow of cal_sar: config.mk, constraint.sdc, the track and global-routing scripts, run.sh and slack.tcl |
 | layout/ | one KLayout script for each drawn core (`make layout` writes build/gds/, never committed) and the picture script |
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
 | signoff/ | tiara.toml (with the planted fault in the stability network), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
@@ -180,4 +222,4 @@ The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the model and logic faults, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the model and logic faults, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
