@@ -9,8 +9,8 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl logic test schedule signoff check calibration crossings mismatch gain-1ps-check datasheet-plots \
-	layout layout-pictures clean
+.PHONY: all rtl logic flow test schedule signoff check calibration crossings mismatch gain-1ps-check \
+	datasheet-plots layout layout-pictures clean
 
 all: rtl
 
@@ -27,6 +27,12 @@ $(BUILD):
 # Run the logic testbench and the reset test in Icarus; each case's log stays in the run folder
 logic:
 	signoff sim signoff/tiara.toml logic_bench logic_reset --corner tt --out $(BUILD)/logic
+
+# Take cal_sar through the stock OpenROAD flow and print its slack and routing violations
+FLOW_CORES ?= 2
+
+flow:
+	NUM_CORES=$(FLOW_CORES) flow/run.sh
 
 # Write the compression drive and its step table
 schedule:
