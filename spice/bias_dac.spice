@@ -8,7 +8,8 @@ xmin IBIAS NGATE sin VSS sg13_hv_nmos w=16u l=10u ng=8 ad=9.6p as=9.6p pd=33.2u 
 xmsin sin VDD_LOGIC VSS VSS sg13_hv_nmos w=16u l=0.5u ng=8 ad=9.6p as=9.6p pd=33.2u ps=33.2u
 * A cell that switches on pulls charge from the gate line through its Cgs. The follower and its 40 uA sink
 * give the line about 2 kohm, so it recovers in a few ns instead of the 100 ns of a plain diode.
-xmfollow VCC IBIAS NGATE VSS sg13_hv_nmos w=8u l=1u ng=1 ad=4.8p as=4.8p pd=17.2u ps=17.2u
+* At 8 um the follower and the IBIAS node rang for 250 ns after a code step at the slow, hot, low-supply point.
+xmfollow VCC IBIAS NGATE VSS sg13_hv_nmos w=16u l=1u ng=2 ad=9.6p as=9.6p pd=33.2u ps=33.2u
 xmsink NGATE NGATE VSS VSS sg13_hv_nmos w=64u l=10u ng=32 ad=38.4p as=38.4p pd=129.2u ps=129.2u
 * IBIAS clamp
 * The follower's drain is VCC, so while VCC is below about 1 V the IBIAS pin had no path and the 10 uA source
