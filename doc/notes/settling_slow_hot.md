@@ -16,4 +16,4 @@ The DAC's gate line rang after each code step. A cell that switches on or off mo
 Every figure in the table is from `signoff sim bench/crossings.toml settling --corner ss_hot_lv`, with both RF cores extracted. The first row is from the crossings record.
 
 ## Fix
-xmfollow is now 16 um wide. The same bench then read 0.161% at ff_hot_lv and 0.173% at ff_slowrc_hot_hv, and `signoff sim signoff/tiara.toml settling --corner tt,ss_cold,ff_hot` read at most 0.170% (ff_hot), down from 0.401%. The IBIAS pin peak during the supply ramp fell from 4.75 V at ss_cold_hv to 4.02 V at tt (startup bench). At tt the calibration, the fast-ramp start-up and the IBIAS-low case were unchanged (Iq error -0.07% and -0.06%, 7 cycles).
+xmfollow is now 16 um wide. The same bench then read 0.161% at ff_hot_lv and 0.173% at ff_slowrc_hot_hv, and `signoff sim signoff/tiara.toml settling --corner tt,ss_cold,ff_hot` read at most 0.170% (ff_hot), down from 0.401%. At tt the IBIAS pin settles at 2.02 V (2.11 V before) and peaks at 4.02 V during the supply ramp (3.96 V before), from the startup bench of bench/crossings.toml. At tt the calibration, the fast-ramp start-up and the IBIAS-low case were unchanged (Iq error -0.07% and -0.06%, 7 cycles).
