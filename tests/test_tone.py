@@ -65,3 +65,13 @@ def test_fails_on_garbled_header(tmp_path):
     result = run_tool("tone.py", str(path))
     assert result.returncode != 0
     assert "vector names" in result.stderr
+
+
+def test_named_file_and_figure(tmp_path):
+    tone(tmp_path, name="tone_1ps.dat", pout_dbm=-6.0)
+    result = run_tool("tone.py", "--file", "tone_1ps.dat", "--name", "gain_1ps_db",
+                      env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["gain_1ps_db"] == pytest.approx(19.0, abs=0.01)
+    assert "gain_db" not in found
