@@ -1,38 +1,72 @@
 // Tiara-bias real-number model
-//
-// Calibration part: the output stage's quiescent current against the DAC code and IBIAS, and the
-// sense comparator that compares it with IREF x Rref / Rsense. The parameters are the figures of
-// block simulations at one corner. The model bench writes them as macros into tiara_params.svh and
-// compiles with +define+TIARA_PARAMS; without that the typical set below stands.
 
 `timescale 1ns / 1ps
 
+// The model bench writes its block figures as macros into tiara_params.svh and compiles with
+// +define+TIARA_PARAMS. Without that the defaults below stand.
 `ifdef TIARA_PARAMS
 `include "tiara_params.svh"
 `endif
 
-// Typical parameters (placeholders until the model bench records its tt set)
+// Defaults: the tt set of the model bench
 `ifndef TIARA_IQ0_MA
-`define TIARA_IQ0_MA 6.1          // Iq at code 0 with the half step off, at IBIAS = 10 uA
+`define TIARA_IQ0_MA 5.5431        // Iq at code 0 with the half step off, at IBIAS = 10 uA
 `endif
 `ifndef TIARA_IQ_LSB_MA
-`define TIARA_IQ_LSB_MA 0.122     // Iq step of one code
+`define TIARA_IQ_LSB_MA 0.13641    // Iq step of one code
 `endif
 `ifndef TIARA_IQ_CURVE_MA
-`define TIARA_IQ_CURVE_MA 0.0     // second-order term of Iq against code, per code squared
+`define TIARA_IQ_CURVE_MA 0.000027 // second-order term of Iq against DAC units, per unit squared
+`endif
+`ifndef TIARA_IQ_BASE_UNITS
+`define TIARA_IQ_BASE_UNITS 51.0   // DAC units that are on at code 0, so IBIAS scales them with the code
 `endif
 `ifndef TIARA_CMP_TH_MA
-`define TIARA_CMP_TH_MA 10.0      // comparator threshold in Iq at IREF = 100 uA, from a DC run
+`define TIARA_CMP_TH_MA 10.0       // comparator threshold in Iq at IREF = 100 uA, from a DC run
 `endif
 `ifndef TIARA_RSENSE_OHM
-`define TIARA_RSENSE_OHM 12.0     // sense resistor, to refer an input offset to Iq
+`define TIARA_RSENSE_OHM 12.0      // sense resistor, to refer an input offset to Iq
 `endif
 `ifndef TIARA_CMP_DELAY_NS
-`define TIARA_CMP_DELAY_NS 5.0    // falling CLK edge to a valid decision at the CMP pin
+`define TIARA_CMP_DELAY_NS 5.0     // falling CLK edge to a valid decision at the CMP pin
+`endif
+`ifndef TIARA_DRIVER_GAIN
+`define TIARA_DRIVER_GAIN 0.92     // DRIVE against VSS over the source EMF at 2.4 GHz
+`endif
+`ifndef TIARA_DRIVER_POINTS
+`define TIARA_DRIVER_POINTS 2
+`endif
+`ifndef TIARA_DRIVER_PIN_DBM
+`define TIARA_DRIVER_PIN_DBM '{-26.0, -10.0}
+`endif
+`ifndef TIARA_DRIVER_COMPRESSION_DB
+`define TIARA_DRIVER_COMPRESSION_DB '{0.0, 0.3}
+`endif
+`ifndef TIARA_OUT_GM_MS
+`define TIARA_OUT_GM_MS 80.5       // collector current over IN against VSS at 2.4 GHz
+`endif
+`ifndef TIARA_OUT_IQ_MA
+`define TIARA_OUT_IQ_MA 10.0       // Iq at which the transconductance and degeneration were taken
+`endif
+`ifndef TIARA_OUT_DEGENERATION
+`define TIARA_OUT_DEGENERATION 4.0 // emitter degeneration over Vt / Iq at 2.4 GHz
+`endif
+`ifndef TIARA_LOAD_OHM
+`define TIARA_LOAD_OHM 90.7        // magnitude of the collector load at 2.4 GHz
+`endif
+`ifndef TIARA_TRANSFER_OHM
+`define TIARA_TRANSFER_OHM 59.9    // load voltage over collector current at 2.4 GHz
+`endif
+`ifndef TIARA_COLLECTOR_V
+`define TIARA_COLLECTOR_V 3.13     // collector voltage at Iq
+`endif
+`ifndef TIARA_KNEE_V
+`define TIARA_KNEE_V 0.88          // collector voltage where the stage current falls by 10% near its peak
 `endif
 
-// Iq = IBIAS / 10 uA x (Iq0 + lsb n + curve n^2), n = code + half / 2
-// The DAC sums mirror units of IBIAS, so Iq scales with IBIAS; the half-step cell is off while EN is high.
+// Iq = Iq0 + lsb s + curve s^2, with s = (IBIAS / 10 uA) (base + n) - base and n = code + half / 2
+// The DAC sums mirror units of IBIAS, so IBIAS scales the base cell with the code; the half-step
+// cell is off while EN is high.
 module tiara_iq (
     input  logic [5:0] code,
     input  logic       en,
@@ -40,8 +74,10 @@ module tiara_iq (
     output real        iq_ma
 );
     real n;
+    real s;
     assign n = real'(code) + (en ? 0.0 : 0.5);
-    assign iq_ma = ibias_ua / 10.0 * (`TIARA_IQ0_MA + `TIARA_IQ_LSB_MA * n + `TIARA_IQ_CURVE_MA * n * n);
+    assign s = ibias_ua / 10.0 * (`TIARA_IQ_BASE_UNITS + n) - `TIARA_IQ_BASE_UNITS;
+    assign iq_ma = `TIARA_IQ0_MA + `TIARA_IQ_LSB_MA * s + `TIARA_IQ_CURVE_MA * s * s;
 endmodule
 
 // cmp = 1 when Iq Rsense + offset > IREF Rref, decided at the falling CLK edge while EN is high
@@ -75,4 +111,112 @@ module tiara_plant (
 );
     tiara_iq    u_iq    (.code(code), .en(en), .ibias_ua(ibias_ua), .iq_ma(iq_ma));
     tiara_sense u_sense (.clk(clk), .en(en), .iq_ma(iq_ma), .iref_ua(iref_ua), .offset_mv(offset_mv), .cmp(cmp));
+endmodule
+
+// Driver: drive = gain x EMF x 10^(-c / 20), with its own compression c from the stepped-drive table
+// EMF is the peak open-circuit voltage of a 50 ohm source whose available power is pin.
+module tiara_driver (
+    input  real pin_dbm,
+    output real drive_v,
+    output real compression_db
+);
+    localparam int POINTS = `TIARA_DRIVER_POINTS;
+    real table_dbm [0:POINTS-1] = `TIARA_DRIVER_PIN_DBM;
+    real table_db  [0:POINTS-1] = `TIARA_DRIVER_COMPRESSION_DB;
+
+    // Interpolate in drive power, because the compression grows with the square of the amplitude
+    function automatic real compression(input real dbm);
+        real power, below, above;
+        int k;
+        power = 10.0 ** (dbm / 10.0);
+        if (dbm <= table_dbm[0])
+            return table_db[0] * power / 10.0 ** (table_dbm[0] / 10.0);
+        k = 1;
+        while (k < POINTS - 1 && dbm > table_dbm[k])
+            k = k + 1;
+        below = 10.0 ** (table_dbm[k-1] / 10.0);
+        above = 10.0 ** (table_dbm[k] / 10.0);
+        return table_db[k-1] + (table_db[k] - table_db[k-1]) * (power - below) / (above - below);
+    endfunction
+
+    real emf_v;
+    always @(pin_dbm) begin
+        emf_v = 2.0 * $sqrt(2.0 * 50.0 * 1.0e-3 * 10.0 ** (pin_dbm / 10.0));
+        compression_db = compression(pin_dbm);
+        drive_v = `TIARA_DRIVER_GAIN * emf_v * 10.0 ** (-compression_db / 20.0);
+    end
+endmodule
+
+// Output stage: a degenerated class-A stage whose collector current clips at zero and at the knee
+// Each phase solves ln(y) + m (y - 1) = (1 + m) (x / Iq) cos(theta) for y = i / Iq, where x = gm drive
+// is the small-signal current swing and m the degeneration over Vt / Iq, with the base held at its
+// bias. The collector load then stops the current where the collector reaches the knee.
+module tiara_output (
+    input  real drive_v,
+    input  real iq_ma,
+    output real pout_dbm,
+    output real compression_db,
+    output real mean_ma,
+    output real swing_v
+);
+    localparam int PHASES = 128;
+    localparam real PI = 3.14159265358979;
+
+    // Solve for ln(y) by Newton steps, which converge from the small-signal guess
+    function automatic real log_current(input real drive, input real m);
+        real s, step;
+        s = drive / (1.0 + m);
+        for (int k = 0; k < 60; k++) begin
+            step = (s + m * ($exp(s) - 1.0) - drive) / (1.0 + m * $exp(s));
+            s = s - step;
+            if (step < 1.0e-12 && step > -1.0e-12)
+                break;
+        end
+        return s;
+    endfunction
+
+    real m, gm_ms, swing_ma, top, theta, y, fundamental, mean, i1_ma;
+    always @(drive_v or iq_ma) begin
+        // Degeneration grows with Iq, and gm with Iq over (1 + m)
+        m = `TIARA_OUT_DEGENERATION * iq_ma / `TIARA_OUT_IQ_MA;
+        gm_ms = `TIARA_OUT_GM_MS * (iq_ma / `TIARA_OUT_IQ_MA) * (1.0 + `TIARA_OUT_DEGENERATION) / (1.0 + m);
+        swing_ma = gm_ms * drive_v;
+        top = 1.0 + (`TIARA_COLLECTOR_V - `TIARA_KNEE_V) / (`TIARA_LOAD_OHM * iq_ma * 1.0e-3);
+
+        // Current over one period, and its mean and fundamental
+        fundamental = 0.0;
+        mean = 0.0;
+        for (int k = 0; k < PHASES; k++) begin
+            theta = 2.0 * PI * k / PHASES;
+            y = $exp(log_current((1.0 + m) * swing_ma / iq_ma * $cos(theta), m));
+            if (y > top)
+                y = top;
+            mean = mean + y / PHASES;
+            fundamental = fundamental + 2.0 * y * $cos(theta) / PHASES;
+        end
+        i1_ma = iq_ma * fundamental;
+        mean_ma = iq_ma * mean;
+        swing_v = `TIARA_LOAD_OHM * i1_ma * 1.0e-3;
+        compression_db = (swing_ma > 0.0) ? 20.0 * $log10(swing_ma / i1_ma) : 0.0;
+        pout_dbm = 10.0 * $log10((`TIARA_TRANSFER_OHM * i1_ma * 1.0e-3) ** 2 / (2.0 * 50.0) / 1.0e-3);
+    end
+endmodule
+
+// The RF chain from the available source power to the power into 50 ohm
+module tiara_chain (
+    input  real pin_dbm,
+    input  real iq_ma,
+    output real pout_dbm,
+    output real gain_db,
+    output real driver_compression_db,
+    output real output_compression_db,
+    output real mean_ma
+);
+    real drive_v;
+    real swing_v;
+
+    tiara_driver u_driver (.pin_dbm(pin_dbm), .drive_v(drive_v), .compression_db(driver_compression_db));
+    tiara_output u_output (.drive_v(drive_v), .iq_ma(iq_ma), .pout_dbm(pout_dbm),
+                           .compression_db(output_compression_db), .mean_ma(mean_ma), .swing_v(swing_v));
+    assign gain_db = pout_dbm - pin_dbm;
 endmodule
