@@ -1,0 +1,527 @@
+#!/usr/bin/env python3
+# Model bench
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import compression  # noqa: E402
+import schedule  # noqa: E402
+import spectrum  # noqa: E402
+import wrdata  # noqa: E402
+
+F0 = 2.4e9
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+# Driver AM-AM steps: a small-signal reference, then held steps past the P1dB drive of every corner
+DRIVER_REFERENCE_DBM = -26.0
+DRIVER_HELD_DBM = (-16.0, -12.0, -10.0, -8.0, -6.0, -4.0)
+DRIVER_HELD_PERIODS = 60
+
+# Output-stage steps: peak drive at IN against VSS, from small signal to well past P1dB
+OUTPUT_REFERENCE_V = 0.02
+OUTPUT_HELD_V = (0.13, 0.18, 0.23, 0.28)
+OUTPUT_HELD_PERIODS = 40
+
+# Transistor steps: a small-signal reference, then held steps either side of the model's P1dB drive
+BRACKET_REFERENCE_DBM = -26.0
+BRACKET_OFFSETS_DB = (-1.5, -0.5, 0.5, 1.5)
+BRACKET_HELD_PERIODS = 60
+REFERENCE_PERIODS = 20
+
+# The knee is read at this multiple of Iq, near the current peak at P1dB drive
+KNEE_CURRENT_RATIO = 2.5
+KNEE_DROP = 0.9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(f"model: {text}", flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    return {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+# Decks
+
+def run_deck(env, name, title, body, params=None, settings=None, before=()):
+    """Write NAME.sp around model/decks/BODY.cir, run ngspice in the run folder and return its log."""
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    if settings:
+        lines.append(".control")
+        lines += [f"set {key} = {value}" for key, value in settings.items()]
+        lines.append(".endc")
+    lines += [f".include {path}" for path in before]
+    lines.append(f".include {os.path.join(ROOT, 'model', 'decks', body + '.cir')}")
+    lines.append(".end")
+
+    deck = os.path.join(env["dir"], f"{name}.sp")
+    with open(deck, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+    # Keep ngspice's notes apart, because they would otherwise break into the echoed lines
+    log_path = os.path.join(env["dir"], f"{name}.log")
+    notes_path = os.path.join(env["dir"], f"{name}.err")
+    start = time.monotonic()
+    with open(log_path, "w") as log, open(notes_path, "w") as notes:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=env["dir"], stdout=log, stderr=notes)
+    seconds = time.monotonic() - start
+    with open(log_path, errors="replace") as stream:
+        text = stream.read()
+    with open(notes_path, errors="replace") as stream:
+        notes_text = stream.read()
+
+    # Refuse a run that failed, even where ngspice kept going
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log_path} and {notes_path}")
+    for line in (text + notes_text).splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE) or "timestep too small" in line.lower():
+            raise BenchError(f"{name}: {line.strip()} (see {log_path} and {notes_path})")
+    progress(f"{name} ran in {seconds:.1f} s")
+    return text
+
+
+def tagged(text, tag, fields, name):
+    """Rows of numbers from the lines that start with tag."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != fields + 1:
+            raise BenchError(f"{name}: '{line.strip()}' does not hold {fields} numbers")
+        try:
+            row = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"{name}: '{line.strip()}' holds something that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{name}: '{line.strip()}' holds NaN")
+        rows.append(row)
+    if not rows:
+        raise BenchError(f"{name}: no '{tag}' line in the log")
+    return rows
+
+
+def code_params(code):
+    return {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
+
+
+def write_drive(env, name, steps, peak=schedule.emf_peak):
+    """Envelope source and step table for a stepped drive, with steps as (level, periods, held).
+
+    The level is the available power in dBm, or with peak=dbv_peak the peak drive in dBV.
+    """
+    rows, elapsed = [], 0
+    for number, (level, periods, held) in enumerate(steps, 1):
+        rows.append((number, elapsed / F0, (elapsed + periods) / F0, level, held))
+        elapsed += periods
+    points = [(0.0, peak(rows[0][3]))]
+    for row, following in zip(rows, rows[1:]):
+        points.append((row[2], peak(row[3])))
+        points.append((row[2] + 5e-12, peak(following[3])))
+    points.append((rows[-1][2], peak(rows[-1][3])))
+    drive = os.path.join(env["dir"], f"{name}_drive.inc")
+    with open(drive, "w") as stream:
+        stream.write("Venv ENV 0 PWL(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")\n")
+        stream.write(f".param t_stop={rows[-1][2]:.12e}\n")
+    table = [{"step": r[0], "start": r[1], "stop": r[2], "pin": r[3], "held": r[4]} for r in rows]
+    return drive, table
+
+
+def dbv_peak(level):
+    return 10 ** (level / 20)
+
+
+def held_settled(step, time_s, data, columns, name):
+    """Refuse a held step whose mean currents still move between its last two windows."""
+    end = step["stop"]
+    earlier = end - compression.READ_PERIODS / F0
+    for column in columns:
+        now = spectrum.mean(time_s, data[column], F0, compression.READ_PERIODS, end)
+        before = spectrum.mean(time_s, data[column], F0, compression.READ_PERIODS, earlier)
+        if abs(now - before) >= compression.SETTLED_SHARE * abs(now):
+            raise BenchError(f"{name}: held step {step['step']} has not settled, mean {column} "
+                             f"moved {100 * abs(now - before) / abs(now):.2f}% between its last two windows")
+
+
+def read_data(env, name, columns):
+    path = os.path.join(env["dir"], name)
+    table, names = wrdata.read_table(path)
+    for column in columns:
+        wrdata.column(table, path, column)
+    return table[names[0]], table
+
+
+# Output-stage clipping, the same equation as tiara_output in model/tiara_model.sv
+
+def clipped_current(swing_ma, iq_ma, degeneration, top=math.inf, phases=128):
+    """Fundamental and mean (mA) of the degenerated stage's current for a small-signal swing."""
+    theta = 2 * np.pi * np.arange(phases) / phases
+    drive = (1 + degeneration) * swing_ma / iq_ma * np.cos(theta)
+    log_y = drive / (1 + degeneration)
+    for _ in range(60):
+        log_y = log_y - (log_y + degeneration * (np.exp(log_y) - 1) - drive) / (1 + degeneration * np.exp(log_y))
+    y = np.minimum(np.exp(log_y), top)
+    return iq_ma * 2 * np.mean(y * np.cos(theta)), iq_ma * np.mean(y)
+
+
+def fit_degeneration(points, iq_ma, top):
+    """Degeneration ratio whose clipping best matches (swing, fundamental) pairs, by golden section in log m."""
+    def error(log_m):
+        m = math.exp(log_m)
+        return sum((math.log(clipped_current(x, iq_ma, m, top)[0]) - math.log(i1)) ** 2 for x, i1 in points)
+
+    low, high = math.log(0.2), math.log(100.0)
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+    for _ in range(60):
+        if error(a) < error(b):
+            high, b = b, a
+            a = high - ratio * (high - low)
+        else:
+            low, a = a, b
+            b = low + ratio * (high - low)
+    best = (low + high) / 2
+    if best < math.log(0.21) or best > math.log(99.0):
+        raise BenchError(f"the degeneration fit ran to the end of its range (m {math.exp(best):.3g})")
+    rms = math.sqrt(error(best) / len(points)) * 100
+    return math.exp(best), rms
+
+
+# Block runs
+
+def sense_threshold(env):
+    text = run_deck(env, "sense_threshold", "Model bench: comparator threshold", "sense_threshold")
+    rsense, rref = tagged(text, "sense_point", 2, "sense_threshold")[0]
+    if not (rsense > 0 and rref > 0):
+        raise BenchError(f"sense_threshold: resistances {rsense} and {rref} ohm")
+    return {"rsense_ohm": rsense, "rref_ohm": rref, "threshold_ma": 0.1 * rref / rsense}
+
+
+def iq_against_code(env, threshold_ma):
+    text = run_deck(env, "iq_code", "Model bench: Iq against code and IBIAS", "iq_code",
+                    settings={"threshold": f"{threshold_ma * 1e-3:.9e}"})
+    searched = re.findall(r"^search_code (\d+)\s*$", text, re.MULTILINE)
+    if len(searched) != 1:
+        raise BenchError("iq_code: no search_code line")
+    code = int(searched[0])
+    points = tagged(text, "iq_point", 4, "iq_code")
+    operating = {int(c): 1e3 * iq for ib, en, c, iq in points if ib == 10 and en == 0}
+    if sorted(operating) != list(range(64)):
+        raise BenchError(f"iq_code: {len(operating)} of 64 codes in operation")
+    if code in (0, 63):
+        raise BenchError(f"iq_code: the search ended at code {code}")
+
+    # Fit Iq against DAC units; the base-cell count is searched, the rest is linear least squares
+    units = []
+    for ib, en, c, iq in points:
+        n = c + (0.0 if en else 0.5)
+        units.append((ib / 10.0, n, 1e3 * iq))
+    ratio, n, iq = (np.array(column) for column in zip(*units))
+    best = None
+    for base in np.arange(20.0, 100.0, 0.05):
+        s = ratio * (base + n) - base
+        matrix = np.column_stack([np.ones_like(s), s, s * s])
+        coefficients, *_ = np.linalg.lstsq(matrix, iq, rcond=None)
+        error = matrix @ coefficients - iq
+        rms = math.sqrt(np.mean((error / iq) ** 2))
+        if best is None or rms < best[0]:
+            best = (rms, base, coefficients, np.max(np.abs(error / iq)))
+    rms, base, (iq0, lsb, curve), worst = best
+
+    # Write Iq against code for the datasheet
+    csv_path = os.path.join(env["dir"], "iq_code.csv")
+    with open(csv_path, "w") as stream:
+        stream.write("code,iq_ma,iq_model_ma\n")
+        for c in range(64):
+            s = c + 0.5
+            stream.write(f"{c},{operating[c]:.6f},{iq0 + lsb * s + curve * s * s:.6f}\n")
+    progress(f"wrote {csv_path}")
+
+    return {
+        "code": code,
+        "iq_ma": operating[code],
+        "iq0_ma": iq0,
+        "iq_lsb_ma": lsb,
+        "iq_curve_ma": curve,
+        "iq_base_units": base,
+        "iq_fit_rms_pct": 100 * rms,
+        "iq_fit_worst_pct": 100 * worst,
+    }
+
+
+def output_stage(env, code):
+    steps = [(20 * math.log10(OUTPUT_REFERENCE_V), REFERENCE_PERIODS, False)]
+    steps += [(20 * math.log10(volts), OUTPUT_HELD_PERIODS, True) for volts in OUTPUT_HELD_V]
+    drive, table = write_drive(env, "output_stage", steps, peak=dbv_peak)
+    text = run_deck(env, "output_stage", "Model bench: output stage at the calibrated code", "output_stage",
+                    params=code_params(code), before=[drive])
+    iq, collector, _ = tagged(text, "output_op", 3, "output_stage")[0]
+    gm_dc = abs(tagged(text, "output_gm_dc", 1, "output_stage")[0][0])
+    drive_re, drive_im, load_re, load_im = tagged(text, "output_drive", 4, "output_stage")[0]
+    out_re, out_im, transfer_re, transfer_im = tagged(text, "output_injection", 4, "output_stage")[0]
+
+    # Refer the load voltage to a collector current through the transfer of the current injected at OUT
+    transfer = complex(transfer_re, transfer_im)
+    collector_current = complex(load_re, load_im) / transfer
+    gm = abs(collector_current) / abs(complex(drive_re, drive_im))
+    thermal = BOLTZMANN_OVER_Q * (env["temp"] + 273.15)
+    figures = {
+        "output_iq_ma": 1e3 * iq,
+        "collector_v": collector,
+        "output_gm_ms": 1e3 * gm,
+        "output_gm_dc_ms": 1e3 * gm_dc,
+        "degeneration_dc": iq / (gm_dc * thermal) - 1,
+        "collector_load_ohm": abs(complex(out_re, out_im)),
+        "transfer_ohm": abs(transfer),
+    }
+
+    # Read the collector current's fundamental at every step through the load's transfer
+    time_s, data = read_data(env, "output_amam.dat", ("v_drive", "v_load", "i_output"))
+    compression.check_fit(table, time_s, F0)
+    rows = []
+    for step in table:
+        if step["held"]:
+            held_settled(step, time_s, data, ("i_output",), "output_stage")
+        drive_v, _ = spectrum.harmonic(time_s, data["v_drive"], F0, 1, compression.READ_PERIODS, step["stop"])
+        load_v, _ = spectrum.harmonic(time_s, data["v_load"], F0, 1, compression.READ_PERIODS, step["stop"])
+        mean = spectrum.mean(time_s, data["i_output"], F0, compression.READ_PERIODS, step["stop"])
+        rows.append((drive_v, 1e3 * load_v / abs(transfer), 1e3 * mean))
+
+    # Fit the degeneration at 2.4 GHz to the clipping steps, with the knee of the collector load
+    reference = rows[0]
+    step_gm = reference[1] / reference[0]
+    pairs = [(step_gm * drive_v, current) for drive_v, current, _ in rows[1:]]
+    return figures, pairs, rows
+
+
+def output_knee(env, iq_ma, collector_v):
+    current = KNEE_CURRENT_RATIO * iq_ma * 1e-3
+    text = run_deck(env, "output_knee", "Model bench: output stage knee", "output_knee",
+                    settings={"knee_current": f"{current:.9e}"})
+    points = np.array(tagged(text, "knee_point", 2, "output_knee"))
+    volts, amps = points[:, 0], points[:, 1]
+    if np.any(np.diff(volts) >= 0):
+        raise BenchError("output_knee: the sweep does not fall")
+    if collector_v > volts[0] or collector_v < volts[-1]:
+        raise BenchError(f"output_knee: the collector voltage {collector_v:.3f} V is outside the sweep")
+    reference = np.interp(collector_v, volts[::-1], amps[::-1])
+
+    # Walk down from the collector voltage to the first point below the drop
+    below = np.nonzero((volts < collector_v) & (amps < KNEE_DROP * reference))[0]
+    if below.size == 0:
+        raise BenchError("output_knee: the current never falls to the knee")
+    k = below[0]
+    target = KNEE_DROP * reference
+    knee = volts[k] + (target - amps[k]) * (volts[k - 1] - volts[k]) / (amps[k - 1] - amps[k])
+    return {"knee_v": knee, "knee_current_ma": 1e3 * reference}
+
+
+def driver_amam(env, code):
+    steps = [(DRIVER_REFERENCE_DBM, REFERENCE_PERIODS, False)]
+    steps += [(pin, DRIVER_HELD_PERIODS, True) for pin in DRIVER_HELD_DBM]
+    drive, table = write_drive(env, "driver_amam", steps)
+    text = run_deck(env, "driver_amam", "Model bench: driver AM-AM into the output stage's input", "driver_amam",
+                    params=code_params(code), before=[drive])
+    gain_re, gain_im = tagged(text, "driver_ac", 2, "driver_amam")[0]
+    driver_ic, _ = tagged(text, "driver_op", 2, "driver_amam")[0]
+
+    time_s, data = read_data(env, "driver_amam.dat", ("v_drive", "i_driver", "i_output"))
+    compression.check_fit(table, time_s, F0)
+    rows = []
+    for step in table:
+        if step["held"]:
+            held_settled(step, time_s, data, ("i_driver", "i_output"), "driver_amam")
+        drive_v, _ = spectrum.harmonic(time_s, data["v_drive"], F0, 1, compression.READ_PERIODS, step["stop"])
+        mean = spectrum.mean(time_s, data["i_output"], F0, compression.READ_PERIODS, step["stop"])
+        gain = 20 * math.log10(drive_v / schedule.emf_peak(step["pin"]))
+        rows.append({"pin": step["pin"], "drive_v": drive_v, "gain": gain, "output_mean_ma": 1e3 * mean})
+
+    reference = rows[0]
+    for row in rows:
+        row["compression"] = reference["gain"] - row["gain"]
+        progress(f"driver step {row['pin']:g} dBm: drive {row['drive_v']:.4f} V, compression {row['compression']:.3f} dB, "
+                 f"output stage mean {row['output_mean_ma']:.3f} mA")
+
+    return {
+        "driver_gain": abs(complex(gain_re, gain_im)),
+        "driver_gain_step": 10 ** (reference["gain"] / 20),
+        "driver_ic_ma": 1e3 * driver_ic,
+        "table": [(row["pin"], row["compression"]) for row in rows],
+    }
+
+
+# Model
+
+def write_params(env, figures):
+    table = figures["table"]
+    lines = [
+        f"// Block figures of the model bench at {env['corner']}, {env['temp']:g} C",
+        f"`define TIARA_IQ0_MA {figures['iq0_ma']:.6g}",
+        f"`define TIARA_IQ_LSB_MA {figures['iq_lsb_ma']:.6g}",
+        f"`define TIARA_IQ_CURVE_MA {figures['iq_curve_ma']:.6g}",
+        f"`define TIARA_IQ_BASE_UNITS {figures['iq_base_units']:.4f}",
+        f"`define TIARA_CMP_TH_MA {figures['threshold_ma']:.6g}",
+        f"`define TIARA_RSENSE_OHM {figures['rsense_ohm']:.6g}",
+        f"`define TIARA_DRIVER_GAIN {figures['driver_gain']:.6g}",
+        f"`define TIARA_DRIVER_POINTS {len(table)}",
+        "`define TIARA_DRIVER_PIN_DBM '{" + ", ".join(f"{pin:.3f}" for pin, _ in table) + "}",
+        "`define TIARA_DRIVER_COMPRESSION_DB '{" + ", ".join(f"{db:.5f}" for _, db in table) + "}",
+        f"`define TIARA_OUT_GM_MS {figures['output_gm_ms']:.6g}",
+        f"`define TIARA_OUT_IQ_MA {figures['output_iq_ma']:.6g}",
+        f"`define TIARA_OUT_DEGENERATION {figures['degeneration']:.6g}",
+        f"`define TIARA_LOAD_OHM {figures['collector_load_ohm']:.6g}",
+        f"`define TIARA_TRANSFER_OHM {figures['transfer_ohm']:.6g}",
+        f"`define TIARA_COLLECTOR_V {figures['collector_v']:.6g}",
+        f"`define TIARA_KNEE_V {figures['knee_v']:.6g}",
+    ]
+    path = os.path.join(env["dir"], "tiara_params.svh")
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    progress(f"wrote {path}")
+
+
+def run_model(env):
+    binary = os.path.join(env["dir"], "tiara_model.vvp")
+    sources = [os.path.join(ROOT, path) for path in ("model/tiara_model.sv", "model/tiara_model_tb.sv", "rtl/cal_sar.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-DTIARA_PARAMS", "-I", env["dir"], "-s", "tiara_model_tb",
+                            "-o", binary, *sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("iverilog failed: " + (build.stderr or build.stdout).strip())
+
+    run = subprocess.run(["vvp", "-n", binary], cwd=env["dir"], capture_output=True, text=True)
+    with open(os.path.join(env["dir"], "tiara_model.log"), "w") as stream:
+        stream.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError("the model failed: " + (run.stdout + run.stderr).strip().splitlines()[-1])
+    values = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+        elif line.startswith("model:"):
+            print(line, flush=True)
+    wanted = ("code", "iq_ma", "fault", "gain_db", "ip1db_dbm", "op1db_dbm", "driver_compression_db",
+              "output_compression_db", "mean_ma")
+    missing = [name for name in wanted if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise BenchError("the model printed no " + ", ".join(missing))
+    if values["fault"] != 0:
+        raise BenchError(f"the model's calibration ended at a rail (code {values['code']:g})")
+    return values
+
+
+# Transistors
+
+def transistor_p1db(env, centre_dbm):
+    steps = [(BRACKET_REFERENCE_DBM, REFERENCE_PERIODS, False)]
+    steps += [(round(centre_dbm + offset, 2), BRACKET_HELD_PERIODS, True) for offset in BRACKET_OFFSETS_DB]
+    if steps[1][0] - 3 < BRACKET_REFERENCE_DBM:
+        raise BenchError(f"the model's P1dB drive {centre_dbm:.2f} dBm lies too close to the reference step")
+    drive, table = write_drive(env, "compression_bracket", steps)
+    text = run_deck(env, "compression_bracket", "Model bench: whole-circuit compression around the model's P1dB",
+                    "compression_bracket", before=[drive])
+    codes = re.findall(r"^code = (\d+)\s*$", text, re.MULTILINE)
+    if len(codes) != 1:
+        raise BenchError("compression_bracket: no trim search code in the log")
+
+    time_s, data = read_data(env, "compression_bracket.dat", ("v_load", "p_supply", "i_output", "i_driver", "v_drive"))
+    compression.check_fit(table, time_s, F0)
+    for step in table:
+        try:
+            compression.read_step(step, time_s, data, F0)
+        except compression.ScheduleError as error:
+            raise BenchError(f"compression_bracket: {error}") from None
+        progress(f"transistor step {step['pin']:g} dBm: pout {step['pout']:.3f} dBm, gain {step['gain']:.3f} dB, "
+                 f"output stage mean {1e3 * step['i_output']:.3f} mA")
+
+    # Interpolate P1dB between the held steps, which must bracket it
+    reference, held = table[0], table[1:]
+    target = reference["gain"] - 1.0
+    if not held[0]["gain"] > target >= held[-1]["gain"]:
+        raise BenchError(f"the transistors' gain at {held[0]['pin']:g} to {held[-1]['pin']:g} dBm "
+                         f"({held[0]['gain']:.3f} to {held[-1]['gain']:.3f} dB) does not bracket "
+                         f"{target:.3f} dB, so the model's P1dB is more than 1.5 dB of drive off")
+    ip1db, op1db = compression.crossing(held, target)
+    driver = reference["driver_gain"] - compression.interpolate(held, "driver_gain", ip1db)
+    return {
+        "code": int(codes[0]),
+        "gain_db": reference["gain"],
+        "ip1db_dbm": ip1db,
+        "op1db_dbm": op1db,
+        "driver_compression_db": driver,
+        "output_compression_db": 1.0 - driver,
+    }
+
+
+def main():
+    start = time.monotonic()
+    try:
+        env = environment()
+        progress(f"corner {env['corner']}, {env['temp']:g} C, in {env['dir']}")
+        figures = {}
+        figures.update(sense_threshold(env))
+        progress(f"comparator threshold {figures['threshold_ma']:.4f} mA")
+        figures.update(iq_against_code(env, figures["threshold_ma"]))
+        progress(f"calibrated code {figures['code']}, Iq {figures['iq_ma']:.4f} mA")
+        output, pairs, rows = output_stage(env, figures["code"])
+        figures.update(output)
+        figures.update(output_knee(env, figures["iq_ma"], figures["collector_v"]))
+        top = 1 + (figures["collector_v"] - figures["knee_v"]) / (figures["collector_load_ohm"] * figures["output_iq_ma"] * 1e-3)
+        figures["degeneration"], figures["degeneration_fit_rms_pct"] = fit_degeneration(pairs, figures["output_iq_ma"], top)
+        for (drive_v, current, mean), (swing, _) in zip(rows[1:], pairs):
+            fitted, _ = clipped_current(swing, figures["output_iq_ma"], figures["degeneration"], top)
+            progress(f"output step {drive_v:.3f} V: collector current {current:.3f} mA peak ({fitted:.3f} mA fitted), "
+                     f"{mean:.3f} mA mean")
+        figures.update(driver_amam(env, figures["code"]))
+        write_params(env, figures)
+        model = run_model(env)
+        progress(f"model P1dB {model['op1db_dbm']:.3f} dBm at {model['ip1db_dbm']:.3f} dBm drive")
+        transistors = transistor_p1db(env, model["ip1db_dbm"])
+    except (BenchError, wrdata.DataError, spectrum.SpectrumError, compression.ScheduleError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Figures
+    figures.pop("table")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in model.items():
+        if name != "fault":
+            print(f"model_{name} = {value:.6g}")
+    for name, value in transistors.items():
+        print(f"transistor_{name} = {value:.6g}")
+    print(f"p1db_error_db = {model['op1db_dbm'] - transistors['op1db_dbm']:.4f}")
+    progress(f"finished in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
