@@ -9,7 +9,7 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test schedule signoff check calibration crossings mismatch layout layout-pictures clean
+.PHONY: all rtl test schedule signoff check calibration crossings mismatch model-records layout layout-pictures clean
 
 all: rtl
 
@@ -120,6 +120,19 @@ mismatch: rtl layout
 		--offset $(BUILD)/mismatch/offset/spec/values.csv --samples $(MISMATCH_SAMPLES) \
 		--offset-samples $(OFFSET_SAMPLES) --commit $$commit --extracted "$(notdir $(basename $(LAYOUTS)))" \
 		--out doc/mismatch.md || status=1; \
+	exit $$status
+
+# Model records: the AM-AM curve, and the calibration over IBIAS and temperature with each temperature's block runs
+MODEL_TEMPS ?= -40,27,105
+
+model-records: layout
+	@mkdir -p $(BUILD)/model
+	@status=0; commit=$$(git describe --always --dirty); \
+	command="signoff sim signoff/tiara.toml model --corner tt --at temp=$(MODEL_TEMPS)"; \
+	$$command -j $(JOBS) --out $(BUILD)/model/runs | tee $(BUILD)/model/runs.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(PYTHON) tools/model_records.py --runs $(BUILD)/model/runs/spec/model --build $(BUILD)/model \
+		--commit $$commit --command "$$command" --out doc/model.md || status=1; \
 	exit $$status
 
 clean:

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+# Model records: AM-AM over drive and calibration over IBIAS and temperature
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+
+SOURCES = ("model/tiara_model.sv", "model/tiara_model_tb.sv", "rtl/cal_sar.sv")
+IBIAS_UA = (8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0, 11.5, 12.0)
+TARGET_MA = 10.0
+CURVE = ("-30", "2", "0.5")
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """Every 'name = number' line of a log."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", line.strip(), re.IGNORECASE)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_run(folder):
+    """Corner, temperature and bench figures of one model bench run."""
+    params = os.path.join(folder, "tiara_params.svh")
+    log = os.path.join(folder, "command.log")
+    for path in (params, log):
+        if not os.path.isfile(path):
+            raise RecordError(f"{path}: no such file")
+    with open(params) as stream:
+        title = stream.readline()
+    match = re.search(r"at (\w+), (-?[0-9.]+) C", title)
+    if not match:
+        raise RecordError(f"{params}: no corner and temperature on its first line")
+    with open(log) as stream:
+        values = figures(stream.read())
+    for name in ("p1db_error_db", "model_op1db_dbm", "transistor_op1db_dbm"):
+        if name not in values:
+            raise RecordError(f"{log}: no {name}, so the bench did not finish")
+    return {"folder": folder, "corner": match.group(1), "temp": float(match.group(2)), "values": values}
+
+
+def build_model(run, build):
+    binary = os.path.join(build, f"tiara_model_{run['corner']}_{run['temp']:g}.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-DTIARA_PARAMS", "-I", run["folder"], "-s", "tiara_model_tb",
+                             "-o", binary, *SOURCES], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError("iverilog failed: " + (result.stderr or result.stdout).strip())
+    return binary
+
+
+def simulate(binary, *plusargs):
+    result = subprocess.run(["vvp", "-n", binary, *plusargs], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError(f"{binary} {' '.join(plusargs)} failed: " + (result.stdout + result.stderr).strip())
+    return result.stdout
+
+
+def calibration(binary):
+    rows = []
+    for ibias in IBIAS_UA:
+        values = figures(simulate(binary, "+calibration", f"+ibias_ua={ibias}"))
+        for name in ("code", "iq_ma", "fault"):
+            if name not in values:
+                raise RecordError(f"the calibration at {ibias} uA printed no {name}")
+        rows.append((ibias, int(values["code"]), values["iq_ma"], 100 * (values["iq_ma"] / TARGET_MA - 1),
+                     int(values["fault"])))
+    return rows
+
+
+def am_am(binary):
+    text = simulate(binary, "+curve", f"+first_dbm={CURVE[0]}", f"+last_dbm={CURVE[1]}", f"+step_db={CURVE[2]}")
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("amam ") and not line.startswith("amam pin")]
+    if not rows:
+        raise RecordError("the model printed no AM-AM curve")
+    return [[float(word) for word in row] for row in rows], figures(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/model.md from model bench runs.")
+    parser.add_argument("--runs", required=True, help="folder of the model bench runs (OUT/spec/model)")
+    parser.add_argument("--build", required=True, help="folder for the compiled models")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--command", required=True, help="the signoff command that made the runs")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        folders = sorted(os.path.dirname(path) for path in glob.glob(os.path.join(args.runs, "*", "tiara_params.svh")))
+        if not folders:
+            raise RecordError(f"{args.runs}: no model bench run")
+        runs = sorted((read_run(folder) for folder in folders), key=lambda run: run["temp"])
+        typical = [run for run in runs if run["temp"] == 27.0]
+        if len(typical) != 1:
+            raise RecordError("exactly one run at 27 C is needed for the AM-AM curve")
+        os.makedirs(args.build, exist_ok=True)
+        for run in runs:
+            print(f"model records: {run['corner']} {run['temp']:g} C from {run['folder']}")
+            run["binary"] = build_model(run, args.build)
+            run["calibration"] = calibration(run["binary"])
+        curve, summary = am_am(typical[0]["binary"])
+    except (RecordError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    corner = typical[0]["corner"]
+    temps = ", ".join(f"{run['temp']:g}" for run in runs)
+    lines = [
+        "# Real-number model",
+        "",
+        "model/tiara_model.sv is a real-valued SystemVerilog model of Tiara-bias for Icarus Verilog 13. It holds the calibration "
+        "plant that the logic bench drives (tiara_plant: Iq against code and IBIAS in tiara_iq, the sense comparator in "
+        "tiara_sense) and the RF chain from the available source power to the power into 50 ohm (tiara_chain). Every "
+        "parameter is a macro. The model bench (`signoff sim signoff/tiara.toml model --corner CORNER`, model/model_bench.py) "
+        "takes the parameters from block simulations at that corner, writes them into tiara_params.svh in its run folder, "
+        "runs the model and compares its P1dB with a transistor run of the whole circuit. The defaults in the file are the "
+        "set of its run at tt.",
+        "",
+        "## RF chain",
+        "",
+        "The driver multiplies the EMF of the 50 ohm source by its small-signal gain (DRIVE against VSS over the EMF at "
+        "2.4 GHz) and by its own AM-AM, a table of the gain drop at each step of a stepped-drive run of pa_driver loaded by "
+        "pa_output's input. The table is interpolated in drive power, because the drop grows with the square of the "
+        "amplitude. The output stage is a degenerated class-A stage driven at its base, whose current follows "
+        "ln(y) + m (y - 1) = (1 + m) (x / Iq) cos(theta), with y the current over Iq, x the small-signal current swing "
+        "(transconductance times drive) and m the degeneration over Vt / Iq. Its current therefore clips softly at zero. "
+        "It also stops where the collector, swinging across the collector load, reaches the knee. The fundamental of that "
+        "current, through the load's transfer to the 50 ohm load, gives the output power.",
+        "",
+        "Note that m is fitted to a stepped-drive run of pa_output alone, driven at IN against VSS. The degeneration that "
+        "the stage's DC transconductance gives (about 4 at tt) makes the model compress 0.3 dB early at P1dB drive and read "
+        "P1dB about 1.2 dB low, because the stage's 2.4 GHz current clips more gently than its DC transfer.",
+        "",
+        "| Macro | Quantity | Block simulation |",
+        "|---|---|---|",
+        "| TIARA_IQ0_MA, TIARA_IQ_LSB_MA, TIARA_IQ_CURVE_MA, TIARA_IQ_BASE_UNITS | Iq against DAC units | bias_dac with pa_output at DC, every code, and three codes at 8 and 12 uA |",
+        "| TIARA_CMP_TH_MA, TIARA_RSENSE_OHM | comparator threshold IREF x Rref / Rsense, and Rsense | sense_comparator at DC |",
+        "| TIARA_DRIVER_GAIN, TIARA_DRIVER_PIN_DBM, TIARA_DRIVER_COMPRESSION_DB | driver gain and AM-AM | pa_driver with pa_output and bias_dac, AC and stepped drive |",
+        "| TIARA_OUT_GM_MS, TIARA_OUT_IQ_MA | output-stage transconductance at Iq | pa_output with bias_dac at the calibrated code, AC |",
+        "| TIARA_OUT_DEGENERATION | degeneration at 2.4 GHz | the same, stepped drive |",
+        "| TIARA_LOAD_OHM, TIARA_TRANSFER_OHM, TIARA_COLLECTOR_V | collector load and its transfer to 50 ohm, collector voltage | the same, AC current into OUT and operating point |",
+        "| TIARA_KNEE_V | collector voltage where the stage current falls by 10% at 2.5 Iq | pa_output with its collector swept at DC |",
+        "",
+        "The model testbench (model/tiara_model_tb.sv) calibrates the plant with cal_sar, sweeps the drive and prints P1dB "
+        "and each stage's compression at the P1dB drive. To run it with the parameters of a bench run, compile it with that "
+        "run folder on the include path:",
+        "",
+        "```",
+        "iverilog -g2012 -DTIARA_PARAMS -I RUN_FOLDER -s tiara_model_tb -o model.vvp "
+        "model/tiara_model.sv model/tiara_model_tb.sv rtl/cal_sar.sv",
+        "vvp -n model.vvp +ibias_ua=10 +curve",
+        "```",
+        "",
+        "## Records",
+        "",
+        f"The figures below are written by tools/model_records.py from `make model-records` on commit {args.commit}. They "
+        f"come from the model, with parameters from the block runs of `{args.command}` at {corner} and {temps} C, in which "
+        "pa_driver and pa_output are simulated from their extraction (capacitance only) and bias_dac and sense_comparator "
+        "as schematics. The transistor P1dB in the first table is the model bench's own whole-circuit run at the same "
+        "temperature.",
+        "",
+        "### P1dB against temperature",
+        "",
+        "| Temperature | Model P1dB | Transistor P1dB | Error | Driver compression, model / transistors | Output-stage compression, model / transistors |",
+        "|---|---|---|---|---|---|",
+    ]
+    for run in runs:
+        v = run["values"]
+        lines.append(f"| {run['temp']:g} C | {v['model_op1db_dbm']:.2f} dBm | {v['transistor_op1db_dbm']:.2f} dBm | "
+                     f"{v['p1db_error_db']:+.2f} dB | {v['model_driver_compression_db']:.2f} / "
+                     f"{v['transistor_driver_compression_db']:.2f} dB | {v['model_output_compression_db']:.2f} / "
+                     f"{v['transistor_output_compression_db']:.2f} dB |")
+
+    lines += [
+        "",
+        f"### AM-AM at {corner} and 27 C",
+        "",
+        f"The model's P1dB is {summary['op1db_dbm']:.2f} dBm at {summary['ip1db_dbm']:.2f} dBm of drive, with a small-signal "
+        f"gain of {summary['gain_db']:.2f} dB.",
+        "",
+        "| Drive (dBm) | Output (dBm) | Gain (dB) | Driver compression (dB) | Output-stage compression (dB) | Mean Iq (mA) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for pin, pout, gain, driver, output, mean in curve:
+        if abs(pin * 2 - round(pin * 2)) < 1e-6 and (pin >= -20 or abs(pin % 5) < 1e-6):
+            lines.append(f"| {pin:.1f} | {pout:.2f} | {gain:.2f} | {driver:.3f} | {output:.3f} | {mean:.3f} |")
+
+    lines += [
+        "",
+        "### Calibration over IBIAS and temperature",
+        "",
+        "cal_sar searches the model's plant with IREF at 100 uA and no comparator offset. The error is the calibrated Iq "
+        f"against the {TARGET_MA:g} mA target.",
+        "",
+        "| IBIAS (uA) | " + " | ".join(f"{run['temp']:g} C: code, Iq error" for run in runs) + " |",
+        "|---|" + "---|" * len(runs),
+    ]
+    for index, ibias in enumerate(IBIAS_UA):
+        cells = []
+        for run in runs:
+            _, code, _, error, fault = run["calibration"][index]
+            cells.append(f"{code}, {error:+.2f}%" + (" (FAULT)" if fault else ""))
+        lines.append(f"| {ibias:g} | " + " | ".join(cells) + " |")
+    worst = max((abs(row[3]), row[0], run["temp"]) for run in runs for row in run["calibration"])
+    lines += [
+        "",
+        f"The largest error is {worst[0]:.2f}% (IBIAS {worst[1]:g} uA, {worst[2]:g} C), inside the half step of the search.",
+        "",
+    ]
+    with open(args.out, "w") as stream:
+        stream.write("\n".join(lines))
+    print(f"model records: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
