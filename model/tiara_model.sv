@@ -3,65 +3,65 @@
 `timescale 1ns / 1ps
 
 // The model bench writes its block figures as macros into tiara_params.svh and compiles with
-// +define+TIARA_PARAMS. Without that the defaults below stand.
+// -DTIARA_PARAMS. Without that the defaults below stand.
 `ifdef TIARA_PARAMS
 `include "tiara_params.svh"
 `endif
 
-// Defaults: the tt set of the model bench
+// Defaults: the set of `signoff sim signoff/tiara.toml model --corner tt` on commit eff7439
 `ifndef TIARA_IQ0_MA
-`define TIARA_IQ0_MA 5.5431        // Iq at code 0 with the half step off, at IBIAS = 10 uA
+`define TIARA_IQ0_MA 5.5358             // Iq at code 0 with the half step off, at IBIAS = 10 uA
 `endif
 `ifndef TIARA_IQ_LSB_MA
-`define TIARA_IQ_LSB_MA 0.13641    // Iq step of one code
+`define TIARA_IQ_LSB_MA 0.135829        // Iq step of one code
 `endif
 `ifndef TIARA_IQ_CURVE_MA
-`define TIARA_IQ_CURVE_MA 0.000027 // second-order term of Iq against DAC units, per unit squared
+`define TIARA_IQ_CURVE_MA 4.43189e-05   // second-order term of Iq against DAC units, per unit squared
 `endif
 `ifndef TIARA_IQ_BASE_UNITS
-`define TIARA_IQ_BASE_UNITS 51.0   // DAC units that are on at code 0, so IBIAS scales them with the code
+`define TIARA_IQ_BASE_UNITS 50.6000     // DAC units that are on at code 0, so IBIAS scales them with the code
 `endif
 `ifndef TIARA_CMP_TH_MA
-`define TIARA_CMP_TH_MA 10.0       // comparator threshold in Iq at IREF = 100 uA, from a DC run
+`define TIARA_CMP_TH_MA 10              // comparator threshold in Iq at IREF = 100 uA, from a DC run
 `endif
 `ifndef TIARA_RSENSE_OHM
-`define TIARA_RSENSE_OHM 12.0      // sense resistor, to refer an input offset to Iq
+`define TIARA_RSENSE_OHM 11.9789        // sense resistor, to refer an input offset to Iq
 `endif
 `ifndef TIARA_CMP_DELAY_NS
-`define TIARA_CMP_DELAY_NS 5.0     // falling CLK edge to a valid decision at the CMP pin
+`define TIARA_CMP_DELAY_NS 5.0          // falling CLK edge to a valid decision at the CMP pin
 `endif
 `ifndef TIARA_DRIVER_GAIN
-`define TIARA_DRIVER_GAIN 0.92     // DRIVE against VSS over the source EMF at 2.4 GHz
+`define TIARA_DRIVER_GAIN 0.95138       // DRIVE against VSS over the source EMF at 2.4 GHz
 `endif
 `ifndef TIARA_DRIVER_POINTS
-`define TIARA_DRIVER_POINTS 2
+`define TIARA_DRIVER_POINTS 7
 `endif
 `ifndef TIARA_DRIVER_PIN_DBM
-`define TIARA_DRIVER_PIN_DBM '{-26.0, -10.0}
+`define TIARA_DRIVER_PIN_DBM '{-26.000, -16.000, -12.000, -10.000, -8.000, -6.000, -4.000}
 `endif
 `ifndef TIARA_DRIVER_COMPRESSION_DB
-`define TIARA_DRIVER_COMPRESSION_DB '{0.0, 0.3}
+`define TIARA_DRIVER_COMPRESSION_DB '{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}
 `endif
 `ifndef TIARA_OUT_GM_MS
-`define TIARA_OUT_GM_MS 80.5       // collector current over IN against VSS at 2.4 GHz
+`define TIARA_OUT_GM_MS 75.8244         // collector current over IN against VSS at 2.4 GHz
 `endif
 `ifndef TIARA_OUT_IQ_MA
-`define TIARA_OUT_IQ_MA 10.0       // Iq at which the transconductance and degeneration were taken
+`define TIARA_OUT_IQ_MA 9.98775         // Iq at which the transconductance and degeneration were taken
 `endif
 `ifndef TIARA_OUT_DEGENERATION
-`define TIARA_OUT_DEGENERATION 4.0 // emitter degeneration over Vt / Iq at 2.4 GHz
+`define TIARA_OUT_DEGENERATION 1.78462  // emitter degeneration over Vt / Iq, fitted at 2.4 GHz
 `endif
 `ifndef TIARA_LOAD_OHM
-`define TIARA_LOAD_OHM 90.7        // magnitude of the collector load at 2.4 GHz
+`define TIARA_LOAD_OHM 96.1968          // magnitude of the collector load at 2.4 GHz
 `endif
 `ifndef TIARA_TRANSFER_OHM
-`define TIARA_TRANSFER_OHM 59.9    // load voltage over collector current at 2.4 GHz
+`define TIARA_TRANSFER_OHM 63.5469      // load voltage over collector current at 2.4 GHz
 `endif
 `ifndef TIARA_COLLECTOR_V
-`define TIARA_COLLECTOR_V 3.13     // collector voltage at Iq
+`define TIARA_COLLECTOR_V 3.12861       // collector voltage at Iq
 `endif
 `ifndef TIARA_KNEE_V
-`define TIARA_KNEE_V 0.88          // collector voltage where the stage current falls by 10% near its peak
+`define TIARA_KNEE_V 0.844001           // collector voltage where the stage current falls by 10% near its peak
 `endif
 
 // Iq = Iq0 + lsb s + curve s^2, with s = (IBIAS / 10 uA) (base + n) - base and n = code + half / 2
