@@ -135,9 +135,9 @@ def main(argv=None):
         "It also stops where the collector, swinging across the collector load, reaches the knee. The fundamental of that "
         "current, through the load's transfer to the 50 ohm load, gives the output power.",
         "",
-        "Note that m is fitted to a stepped-drive run of pa_output alone, driven at IN against VSS. The degeneration that "
-        "the stage's DC transconductance gives (about 4 at tt) makes the model compress 0.3 dB early at P1dB drive and read "
-        "P1dB about 1.2 dB low, because the stage's 2.4 GHz current clips more gently than its DC transfer.",
+        "Note that m is fitted to a stepped-drive run of pa_output alone, driven at IN against VSS, because the stage's "
+        "2.4 GHz current clips more gently than its DC transfer. With the degeneration of its DC transconductance (4.02 at "
+        "tt) the model read P1dB 0.86 dB low at tt (see the note on the model P1dB with the DC degeneration).",
         "",
         "| Macro | Quantity | Block simulation |",
         "|---|---|---|",
