@@ -136,6 +136,7 @@ Two longer records run outside CI, and each is one command:
 |---|---|---|
 | `make crossings` | every block's short benches and the compression and calibration benches at the seven crossings of bench/crossings.toml, then the start-up cases and the drift deck at tt | build/crossings/ (logs and summary.md, from tools/crossings.py), recorded by hand in doc/crossings.md |
 | `make mismatch` | the calibration bench at tt over 200 fixed-seed mismatch samples, and the comparator offset bench over 20 samples at tt, ss_cold and ff_hot | doc/mismatch.md, from tools/mismatch.py |
+| `make model-records` | the model bench at tt and -40, 27 and 105 C (MODEL_TEMPS), then the model with each run's parameters: its AM-AM curve, and its calibration from 8 to 12 uA of IBIAS | doc/model.md, from tools/model_records.py |
 
 Both take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit ddfa03b, `make crossings JOBS=3` took 24 minutes and `make mismatch JOBS=5` 51 minutes, side by side on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
 
@@ -154,6 +155,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | comparator_offset | bench/comparator_offset.sp | the comparator's own input offset, by bisection |
 | comparator_hold | bench/comparator_hold.sp | decisions that are wrong or do not hold through the rising CLK edge |
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
+| model | model/model_bench.py (command, with its decks in model/decks/) | the model's P1dB less the transistors' (p1db_error_db), both P1dB figures and each stage's compression, and the block figures that set the model's parameters. Its Iq against code goes to iq_code.csv in the run folder |
 | output_gm | bench/pa_output_gm.sp | pa_output alone (signoff/pa_output.toml): its transconductance at 2.4 GHz into 100 ohm with 0.3 nH in its ground |
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
@@ -173,11 +175,12 @@ The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
 | bench/ | the board and the ngspice decks, the generated compression drive, and crossings.toml, the configuration of the crossings |
 | rtl/ | cal_sar |
+| model/ | the real-number model (tiara_model.sv), its testbench, and the model bench with its block decks |
 | layout/ | one KLayout script for each drawn core (`make layout` writes build/gds/, never committed) and the picture script |
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
-| signoff/ | tiara.toml (with the planted fault in the stability network), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
+| signoff/ | tiara.toml (with the planted faults in the stability network and in the comparator's reference resistor), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
 | doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met, pa_driver.png and pa_output.png (made by `make layout-pictures` from the GDS) |
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the logic benches, the OpenROAD flow of cal_sar, the model and logic faults, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The logic benches, the OpenROAD flow of cal_sar, the logic fault, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
