@@ -112,6 +112,12 @@ def main(argv=None):
         return 1
 
     corner = typical[0]["corner"]
+    with open(os.path.join(typical[0]["folder"], "tiara_params.svh")) as stream:
+        steps = re.search(r"TIARA_DRIVER_PIN_DBM '\{([^}]*)\}", stream.read())
+    if not steps:
+        print("error: the 27 C run's tiara_params.svh holds no driver steps", file=sys.stderr)
+        return 1
+    last_step = float(steps.group(1).split(",")[-1])
     temps = ", ".join(f"{run['temp']:g}" for run in runs)
     lines = [
         "# Real-number model",
@@ -137,7 +143,7 @@ def main(argv=None):
         "",
         "Note that m is fitted to a stepped-drive run of pa_output alone, driven at IN against VSS, because the stage's "
         "2.4 GHz current clips more gently than its DC transfer. With the degeneration of its DC transconductance (4.02 at "
-        "tt) the model read P1dB 0.86 dB low at tt (see the note on the model P1dB with the DC degeneration).",
+        "tt) the model read P1dB 0.86 dB low at tt (see the note on the model P1dB low with the DC degeneration).",
         "",
         "| Macro | Quantity | Block simulation |",
         "|---|---|---|",
@@ -184,13 +190,14 @@ def main(argv=None):
         f"### AM-AM at {corner} and 27 C",
         "",
         f"The model's P1dB is {summary['op1db_dbm']:.2f} dBm at {summary['ip1db_dbm']:.2f} dBm of drive, with a small-signal "
-        f"gain of {summary['gain_db']:.2f} dB.",
+        f"gain of {summary['gain_db']:.2f} dB. Above {last_step:g} dBm, the last step of the driver run, the driver's "
+        "compression is extrapolated from its last two steps.",
         "",
         "| Drive (dBm) | Output (dBm) | Gain (dB) | Driver compression (dB) | Output-stage compression (dB) | Mean Iq (mA) |",
         "|---|---|---|---|---|---|",
     ]
     for pin, pout, gain, driver, output, mean in curve:
-        if abs(pin * 2 - round(pin * 2)) < 1e-6 and (pin >= -20 or abs(pin % 5) < 1e-6):
+        if abs(pin - round(pin)) < 1e-6 and (pin >= -20 or round(pin) % 5 == 0):
             lines.append(f"| {pin:.1f} | {pout:.2f} | {gain:.2f} | {driver:.3f} | {output:.3f} | {mean:.3f} |")
 
     lines += [
@@ -212,7 +219,7 @@ def main(argv=None):
     worst = max((abs(row[3]), row[0], run["temp"]) for run in runs for row in run["calibration"])
     lines += [
         "",
-        f"The largest error is {worst[0]:.2f}% (IBIAS {worst[1]:g} uA, {worst[2]:g} C), inside the half step of the search.",
+        f"The largest error is {worst[0]:.2f}% (IBIAS {worst[1]:g} uA, {worst[2]:g} C).",
         "",
     ]
     with open(args.out, "w") as stream:

@@ -166,7 +166,7 @@ Some decks run outside CI, from bench/crossings.toml, a configuration with the c
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
 
 ## Repository
 
