@@ -9,8 +9,8 @@ SHELL := /bin/bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl logic flow test schedule signoff check calibration crossings mismatch gain-1ps-check \
-	datasheet-plots layout layout-pictures clean
+.PHONY: all rtl logic flow test schedule signoff check calibration crossings mismatch model-records \
+	gain-1ps-check datasheet-plots layout layout-pictures clean
 
 all: rtl
 
@@ -153,6 +153,19 @@ RUN ?= the signoff run in $(BUILD)/signoff/tiara
 datasheet-plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/datasheet_plots.py --run $(BUILD)/signoff/tiara/spec --label "$(RUN)" --out doc
+
+# Model records: the AM-AM curve, and the calibration over IBIAS and temperature with each temperature's block runs
+MODEL_TEMPS ?= -40,27,105
+
+model-records: layout
+	@mkdir -p $(BUILD)/model
+	@status=0; commit=$$(git describe --always --dirty); \
+	command="signoff sim signoff/tiara.toml model --corner tt --at temp=$(MODEL_TEMPS)"; \
+	$$command -j $(JOBS) --out $(BUILD)/model/runs | tee $(BUILD)/model/runs.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(PYTHON) tools/model_records.py --runs $(BUILD)/model/runs/spec/model --build $(BUILD)/model \
+		--commit $$commit --command "$$command" --out doc/model.md || status=1; \
+	exit $$status
 
 clean:
 	rm -f $(BUILD)/cal_sar.vvp $(LAYOUTS)

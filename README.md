@@ -137,6 +137,7 @@ Two longer records run outside CI, and each is one command:
 |---|---|---|
 | `make crossings` | every block's short benches and the compression and calibration benches at the seven crossings of bench/crossings.toml, then the start-up cases and the drift deck at tt | build/crossings/ (logs and summary.md, from tools/crossings.py), recorded by hand in doc/crossings.md |
 | `make mismatch` | the calibration bench at tt over 200 fixed-seed mismatch samples, and the comparator offset bench over 20 samples at tt, ss_cold and ff_hot | doc/mismatch.md, from tools/mismatch.py |
+| `make model-records` | the model bench at tt and -40, 27 and 105 C (MODEL_TEMPS), then the model with each run's parameters: its AM-AM curve, and its calibration from 8 to 12 uA of IBIAS | doc/model.md, from tools/model_records.py |
 
 Both take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit ddfa03b, `make crossings JOBS=3` took 24 minutes and `make mismatch JOBS=5` 51 minutes, side by side on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
 
@@ -157,6 +158,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
 | logic_bench | tb/cal_sar_tb.sv, by tb/run.sh | failed checks of cal_sar searching against the model's plant |
 | logic_reset | tb/cal_sar_reset_tb.sv, by tb/run.sh | output bits of cal_sar that are X or Z after reset |
+| model | model/model_bench.py (command, with its decks in model/decks/) | the model's P1dB less the transistors' (p1db_error_db), both P1dB figures and each stage's compression, and the block figures that set the model's parameters. Its Iq against code goes to iq_code.csv in the run folder |
 | output_gm | bench/pa_output_gm.sp | pa_output alone (signoff/pa_output.toml): its transconductance at 2.4 GHz into 100 ohm with 0.3 nH in its ground |
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
@@ -167,7 +169,7 @@ Some decks run outside CI, from bench/crossings.toml, a configuration with the c
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
 
 ### Calibration logic
 
@@ -263,9 +265,10 @@ The worst setup paths are the code outputs against their 20 ns budget. The worst
 | flow/ | the OpenROAD flow of cal_sar: config.mk, constraint.sdc, the track and global-routing scripts, run.sh and slack.tcl |
 | layout/ | one KLayout script for each drawn core (`make layout` writes build/gds/, never committed) and the picture script |
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
-| signoff/ | tiara.toml (with the planted faults in the stability network and in cal_sar), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
+| signoff/ | tiara.toml (with the planted faults in the stability network, in the comparator's reference resistor and in cal_sar), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
+| model/ | the real-number model (tiara_model.sv), its testbench, and the model bench with its block decks |
 | doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met, pa_driver.png and pa_output.png (made by `make layout-pictures` from the GDS) |
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. The real-number model, the model fault, the datasheet and the 1 ps check of the calibration gain are not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads. At the slow, hot, 3.0 V crossing the sensed drop settles to 0.520% (limit 0.5%), and that case is listed too.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
