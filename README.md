@@ -131,15 +131,17 @@ make check
 
 `.ci/run` installs the Python packages if they are missing and then calls `make check`. To look at one bench at one corner while you work, use `signoff sim signoff/tiara.toml BENCH --corner tt`.
 
-Two longer records run outside CI, and each is one command:
+The longer records run outside CI, and each is one command:
 
 | Command | Runs | Writes |
 |---|---|---|
 | `make crossings` | every block's short benches and the compression and calibration benches at the seven crossings of bench/crossings.toml, then the start-up cases and the drift deck at tt | build/crossings/ (logs and summary.md, from tools/crossings.py), recorded by hand in doc/crossings.md |
 | `make mismatch` | the calibration bench at tt over 200 fixed-seed mismatch samples, and the comparator offset bench over 20 samples at tt, ss_cold and ff_hot | doc/mismatch.md, from tools/mismatch.py |
 | `make model-records` | the model bench at tt and -40, 27 and 105 C (MODEL_TEMPS), then the model with each run's parameters: its AM-AM curve, and its calibration from 8 to 12 uA of IBIAS | doc/model.md, from tools/model_records.py |
+| `make gain-1ps-check` | the calibration bench at tt, and bench/tone_1ps.sp, which plays the same tone at the calibrated code at the calibration bench's step cap and at a 1 ps step | doc/gain_1ps_check.md, from tools/gain_check.py, which fails if the gains differ by more than 0.2 dB |
+| `make datasheet-plots RUN="..."` | nothing: it reads the run folders of the last whole signoff run in build/signoff/tiara/spec | the datasheet plots doc/datasheet_*.png, from tools/datasheet_plots.py, each naming RUN in its footer |
 
-Both take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit ddfa03b, `make crossings JOBS=3` took 24 minutes and `make mismatch JOBS=5` 51 minutes, side by side on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
+The simulation targets take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit 728fc33, `make crossings JOBS=3` took 27 minutes and `make mismatch JOBS=5` 51 minutes, partly side by side with it and with the model work on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
 
 ## Testbenches
 
