@@ -141,7 +141,7 @@ The longer records run outside CI, and each is one command:
 | `make gain-1ps-check` | the calibration bench at tt, and bench/tone_1ps.sp, which plays the same tone at the calibrated code at the calibration bench's step cap and at a 1 ps step | doc/gain_1ps_check.md, from tools/gain_check.py, which fails if the gains differ by more than 0.2 dB |
 | `make datasheet-plots RUN="..."` | nothing: it reads the run folders of the last whole signoff run in build/signoff/tiara/spec | the datasheet plots doc/datasheet_*.png, from tools/datasheet_plots.py, each naming RUN in its footer |
 
-The simulation targets take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit 728fc33, `make crossings JOBS=3` took 27 minutes and `make mismatch JOBS=5` 51 minutes, partly side by side with it and with the model work on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
+The simulation targets take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit 728fc33, `make crossings JOBS=3` took 27 minutes and `make mismatch JOBS=5` 51 minutes, each beside the model work on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
 
 ## Testbenches
 
