@@ -110,6 +110,8 @@ def plot_iq_code(run, out, label):
             rows = list(csv.reader(stream))
         if len(rows) < 3:
             raise PlotError(f"{data}: fewer than two rows of data")
+        if rows[0][:2] != ["code", "iq_ma"]:
+            raise PlotError(f"{data}: the first two columns are {rows[0][:2]}, not code and iq_ma")
         try:
             points = [(float(row[0]), float(row[1])) for row in rows[1:] if row]
         except (ValueError, IndexError) as error:
@@ -118,7 +120,7 @@ def plot_iq_code(run, out, label):
                   label=corner)
     axes.axhline(10.0, color="0.3", linewidth=0.8, linestyle="--")
     axes.set_xlabel("DAC code")
-    axes.set_ylabel(f"Iq ({rows[0][1]})")
+    axes.set_ylabel("Iq (mA)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     finish(figure, os.path.join(out, "datasheet_iq_code.png"), label)

@@ -44,7 +44,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 | VCC, VSS | supply | 3.0 to 3.6 V | analog supply and the one ground |
 | VCCPA | output | VCC minus 120 mV at target | supply of the collector choke, through Rsense. At most 1 nF may be placed on it, because the sensed drop must settle within 200 ns of each code step (1 nF with the 12 ohm Rsense is a 12 ns time constant) |
 | VDD_LOGIC | supply | 1.08 to 1.32 V | calibration logic and comparator output |
-| IBIAS | input | 10 uA into the pin | reference of the DAC and of the driver current (the pin sits at 1.9 to 2.3 V over the corners in the schematic simulations) |
+| IBIAS | input | 10 uA into the pin | reference of the DAC and of the driver current (the pin settles at 1.84 to 2.19 V over the crossings) |
 | IREF | input | 100 uA out of the pin | calibration reference, 10 mA target = IREF x Rref / Rsense |
 | CLK | input | VDD_LOGIC | 2 MHz calibration clock. The comparator strobes while CLK is low |
 | RST_N | input | VDD_LOGIC | power-on reset, released on a falling CLK edge |
@@ -54,53 +54,22 @@ The search starts on the first rising CLK edge after RST_N rises and decides one
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 242dae4, with an empty HOME and nothing else running. It took 16.7 minutes on 8 cores (the tiara spec check 977 s). Both RF cores, pa_driver and pa_output, were simulated from their extraction (capacitance only), and bias_dac and sense_comparator as schematics with estimated wire loads. signoff calls such a run "on the schematic" while any block is a schematic. pa_driver and pa_output ended in SIGNOFF PASS (zero DRC errors, an LVS match and their own rows), and tiara in SIGNOFF OPEN with 25 of 33 items passed and the other 8 on signoff/pending. Both planted faults were caught. The rows s21 to function are the specification's, and the rows from ground_loop on are the project's own. Each row's worst figure is taken over the three corners (tt at 3.3 V and 27 C, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 105 C), over -40, 27 and 105 C where the row names temperatures, at 3.6 V where it names vdd, and over 20 fixed-seed mismatch samples at tt where it names samples.
+One whole `.ci/run` on a clean clone of commit 9e47641, with an empty HOME and nothing else running, took 20.2 minutes on 8 cores (the tiara spec check 1041 s, its faults check 153 s). Every configuration ended in `SIGNOFF PASS`: tiara met all 33 rows and caught its three planted faults, and pa_driver and pa_output had zero DRC errors, an LVS match and their own rows met, with pa_output's layout fault caught. Both RF cores were simulated from their extraction (capacitance only), and bias_dac and sense_comparator as schematics with estimated wire loads. doc/datasheet.md gives every row's worst figure from that run, with the plots, and these are the thinnest:
 
-| Row | Limit | Worst figure | Unit | Where | Range | Status |
-|---|---|---|---|---|---|---|
-| s21 | at least 15 | 16.121 | dB | ss_cold temp=105 | 16.121 to 21.922 | met |
-| s11 | at most -8 | -10.9 | dB | ff_hot temp=-40 | -22.821 to -10.9 | met |
-| mu | at least 1 | 1.0077 |  | ff_hot temp=-40 | 1.0077 to 1.0088 | met |
-| p1db | at least 5 | 8.5966 | dBm | ss_cold | 8.5966 to 9.3576 | met |
-| vce_driver | at most 1.5 | 1.4244 | V | ss_cold vdd=3.6 | 1.1964 to 1.4244 | met |
-| vce_output | at most 1.5 | 1.3314 | V | ff_hot vdd=3.6 | 1.1512 to 1.3314 | met |
-| vcb_cascode | at most 3.5 | 2.8878 | V | ss_cold vdd=3.6 | 2.8508 to 2.8878 | met |
-| power | at most 80 | 69.399 | mW | tt | 69.399 to 69.399 | met |
-| hd2 | at most -35 | -30.788 | dBc | tt | -30.788 to -30.788 | missed (stretch) |
-| startup | at least 1 | 1 |  | tt | 1 to 1 | met |
-| search_cycles | at most 8 | 7 | cycles | tt | 7 to 7 | met |
-| iq_error | at least -6, at most 6 | -0.59111 | % | ss_cold | -0.59111 to -0.13103 | met |
-| iq_error_mismatch | at least -6, at most 6 | 1.3336 | % | tt sample 6 | -1.2341 to 1.3336 | met |
-| search_cycles_mismatch | at most 8 | 7 | cycles | tt sample 1 | 7 to 7 | met |
-| iq_error_before | no limit | -0.11482 | % | tt | -4.5076 to 5.3469 | measured (stretch) |
-| iq_error_before_mismatch | no limit | 1.1536 | % | tt sample 1 | -5.8153 to 5.9789 | measured (stretch) |
-| function_typical | at least 15 | 19.344 | dB | tt | 19.344 to 19.344 | met |
-| function | at least 15 | 16.557 | dB | ss_cold | 16.557 to 21.435 | met |
-| model_p1db | at least -1, at most 1 |  | dB |  |  | not built yet (signoff/pending) |
-| logic_bench | at most 0 |  |  |  |  | not built yet (signoff/pending) |
-| logic_reset | at most 0 |  |  |  |  | not built yet (signoff/pending) |
-| logic_setup_slow | at least 0 |  | ns |  |  | not built yet (signoff/pending) |
-| logic_hold_slow | at least 0 |  | ns |  |  | not built yet (signoff/pending) |
-| logic_setup_fast | at least 0 |  | ns |  |  | not built yet (signoff/pending) |
-| logic_hold_fast | at least 0 |  | ns |  |  | not built yet (signoff/pending) |
-| logic_route | at most 0 |  |  |  |  | not built yet (signoff/pending) |
-| ground_loop | at most 1 | 0.49586 |  | ff_hot temp=105 | 0.30554 to 0.49586 | met |
-| ground_loop_crossing | at most 0.5 | 0.28846 |  | ff_hot temp=27 | 0.11035 to 0.28846 | met |
-| kick_decay | at most 1 | 1.2227e-06 |  | ss_cold | 8.0113e-07 to 1.2227e-06 | met |
-| iref_open_fault | at least 1 | 1 |  | tt | 1 to 1 | met |
-| comparator_offset_sigma | at most 0.7 | 0.4845 | mV | tt, sigma of 20 samples | 0.4845 to 0.4845 | met |
-| driver_compression | at most 0.5 | 0.4739 | dB | ff_hot | 0.2802 to 0.4739 | met |
-| p1db_slow_hot | at least 5 | 7.3827 | dBm | ss_cold temp=105 | 7.3827 to 7.3827 | met |
-| driver_compression_slow_hot | at most 0.5 | 0.4584 | dB | ss_cold temp=105 | 0.4584 to 0.4584 | met |
-| iq_settling | at most 0.5 | 0.40136 | % | ff_hot | 0.15372 to 0.40136 | met |
-| comparator_hold | at most 0 | 0 |  | tt | 0 to 0 | met |
-
-| Configuration | Row | Figures over tt, ss_cold, ff_hot | Limit |
+| Row | Worst figure | Where | Limit |
 |---|---|---|---|
-| signoff/pa_driver.toml | driver_gain (DRIVE over the source EMF at 2.4 GHz) | 0.708 (ss_cold) to 1.433 V/V, met | 0.6 to 1.75 V/V |
-| signoff/pa_output.toml | output_gm | 54.1 (ff_hot) to 61.8 mS, met | 45 to 75 mS |
+| s21 | 16.12 dB | ss_cold, 105 C | at least 15 dB |
+| s11 | -10.89 dB | ff_hot, -40 C | at most -8 dB |
+| p1db | 8.61 dBm (7.39 dBm at 105 C, row p1db_slow_hot) | ss_cold | at least 5 dBm |
+| vce_driver | 1.425 V | ss_cold, 3.6 V | at most 1.5 V |
+| power | 69.5 mW | tt | at most 80 mW |
+| iq_error_mismatch | -1.17% | tt, sample 5 of 20 | within 6% |
+| function | 16.56 dB | ss_cold | at least 15 dB |
+| model_p1db | -0.33 dB | ff_hot | within 1 dB |
+| logic_hold_fast | 0.14 ns | fast corner of the flow | at least 0 |
+| driver_compression | 0.475 dB | ff_hot | at most 0.5 dB |
 
-The second harmonic misses its stretch target (-30.8 dBc at tt), which gates nothing. The model and logic rows were not built at that commit. The figures of the two logic benches are given under Calibration logic, and the model and flow rows stand open on signoff/pending. Beyond the locked rows, the margins aimed for before the cores were drawn are partly missed: S21 is 16.12 dB at ss_cold and 105 C (aim 16.5 dB), the driver's Vce peak is 1.424 V at ss_cold and 3.6 V (aim 1.40 V), and S21 reaches 21.9 dB at ff_hot and -40 C, above the 20 dB ceiling of the plan, while the ground-loop rows it protects hold (0.496 and 0.288). The note on the driver bias from a current source records the attempts. The crossing records are in doc/crossings.md and the 200-sample mismatch record in doc/mismatch.md.
+The second harmonic misses its stretch target (-30.8 dBc at tt, target -35 dBc), which gates nothing. Beyond the locked rows, the margins aimed for before the cores were drawn are partly missed: S21 is 16.12 dB at ss_cold and 105 C (aim 16.5 dB), the driver's Vce peak is 1.425 V at ss_cold and 3.6 V (aim 1.40 V), and S21 reaches 21.9 dB at ff_hot and -40 C, above the 20 dB ceiling of the plan, while the ground-loop rows that it protects hold (0.496 and 0.289). The note on the driver bias from a current source records the attempts. The crossing records are in doc/crossings.md, the 200-sample mismatch record in doc/mismatch.md, the model's records in doc/model.md and the check of the calibration gain against a 1 ps run in doc/gain_1ps_check.md.
 
 ## Tools and set-up
 
@@ -165,6 +134,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
 | drift (crossings only) | bench/drift.sp | Iq against its 10 mA target from -40 to 105 C, with the code of a DC trim search at 27 C held |
+| tone_1ps (gain check only) | bench/tone_1ps.sp, post tools/tone.py | gain of the calibration tone at the DC trim search's code, at the calibration bench's 0.5 ns step cap and at a 1 ps step |
 | calibration_ramp_fast, calibration_ibias_low, calibration_ibias_high, calibration_iref_low, calibration_iref_high (crossings only) | bench/calibration_*.sp | the calibration bench with the supplies ramped in 50 ns, IBIAS 20% low or high, or IREF 10% low or high |
 
 Some decks run outside CI, from bench/crossings.toml, a configuration with the crossing corners of the specification's ranges and no locked rows: bench/startup.sp (start-up of each self-biased block from a supply ramp), bench/drift.sp (Iq over -40 to 105 C with the code calibrated at 27 C held) and the calibration cases with a 50 ns supply ramp, IBIAS 20% low and high, and IREF 10% low and high. Run one of them with `signoff sim bench/crossings.toml BENCH --corner CORNER`. `make crossings` runs them all and doc/crossings.md records what was run.
@@ -273,4 +243,6 @@ The worst setup paths are the code outputs against their 20 ns budget. The worst
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Every row, part and fault of the specification is built and met, so the list holds no item. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
+
+These were not checked: the voltages across the sg13_hv devices against the kit's safe operating area (during the supply ramp the IBIAS pin peaks at 4.87 V at ss_cold_hv, and the DAC's input device sees 3.98 V from drain to source), and the amplifier's noise. The flow times both of its corners with the platform's one set of RC rules.
