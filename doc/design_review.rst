@@ -6,7 +6,7 @@ and each fault below was shown with a concrete case before the plan was
 changed. A second reading of the plan added cases R2-1 to R2-4. The figures in the
 failing cases are hand calculations made in those readings, not simulations.
 No limit was eased for any of them. The last column names the run or test that now covers
-the fault, or says plainly that the part is not built yet.
+the fault.
 
 .. list-table::
    :header-rows: 1
@@ -83,23 +83,23 @@ the fault, or says plainly that the part is not built yet.
      - mu_min is the lower of the calibrated code and code 63, and the
        ground-loop budget holds at code 63.
      - The mu, ground_loop and ground_loop_crossing rows, and the calibration
-       run at the fast, cold, 3.6 V crossing (doc/crossings.md). A run there
-       with a chosen mismatch seed is not built yet.
+       run at the fast, cold, 3.6 V crossing (doc/crossings.md). No run
+       there with a chosen mismatch seed was made.
    * - 8
      - The calibration bench would take hours
      - major
      - One 6.3 us transient at a 1 ps step costs about 84 CPU-minutes.
      - A 0.5 ns maximum step with truncation control on the clock edges and
        the tone, RST_N at 1.25 us, Iq read 0.25 us after DONE.
-     - The run times recorded in README.md. The make target that checks the
-       gain against a 1 ps run is not built yet.
+     - The run times recorded in README.md, and doc/gain_1ps_check.md
+       (make gain-1ps-check: 0.022 dB from a 1 ps run at tt).
    * - 9
      - A failed search still raised DONE
      - minor
      - With IREF open the code ends at 0 with Iq 45% low and DONE high.
      - cal_sar raises FAULT with DONE when the final code is 0 or 63.
-     - The project row iref_open_fault (calibration with IREF open). The logic
-       bench with a stuck comparator is not built yet.
+     - The project row iref_open_fault (calibration with IREF open), and the
+       row logic_bench, whose cases include a comparator stuck at 0 and at 1.
    * - R2-1
      - A VCCPA bypass of ordinary size makes the search keep a wrong bit
      - major
@@ -134,8 +134,8 @@ the fault, or says plainly that the part is not built yet.
        whose clock arrives later, and the search would end at code 63.
      - OUT holds each decision until the next falling CLK edge (an SR latch
        behind the comparator).
-     - The project row comparator_hold. The flow's input timing of cmp comes
-       with the OpenROAD flow, which is not built yet.
+     - The project row comparator_hold, and the flow's slack rows, with cmp
+       constrained from the falling CLK edge (flow/constraint.sdc).
    * - 10
      - A circuit fault in a drawn core is invisible
      - blocker
@@ -161,7 +161,9 @@ the fault, or says plainly that the part is not built yet.
        in the decks restores 10 mA, so no row fails.
      - The model fault is a slip that calibration can't undo and that a row
        reads, such as Rref one unit short or a wrong driver feedback resistor.
-     - Not built yet. The model and its fault are on signoff/pending.
+     - The fault tests/faults/rref_unit_short.patch, caught by iq_error
+       (doc/notes/rref_unit_short.md: the model's threshold moves from 10 to
+       9 mA).
    * - 13
      - CI time is about twice the plan's estimate
      - major
@@ -178,7 +180,8 @@ the fault, or says plainly that the part is not built yet.
        drive, so a model with a linear driver reads P1dB about 0.75 dB high.
      - The model cascades the driver's AM-AM from a stepped-drive block run of
        pa_driver loaded by pa_output's input.
-     - Not built yet. The model_p1db row is on signoff/pending.
+     - The model_p1db row at every corner (-0.26 to -0.33 dB in the CI run
+       of 9e47641), with each stage's compression printed.
    * - R3-1
      - mu_min says little about the amplifier
      - major
@@ -219,7 +222,7 @@ the fault, or says plainly that the part is not built yet.
        the decks holds EN the same way (doc/notes/calibration_half_step.md).
      - The row iq_error_mismatch. Over 20 samples at tt with pa_output
        extracted the mean error moved from -0.74% to -0.11%. The 200-sample
-       record (mismatch_200) is on signoff/pending.
+       record doc/mismatch.md reads a mean of +0.03% (commit 728fc33).
    * - R3-5
      - The driver's bias follows the supply and the resistor corners
      - major
