@@ -71,7 +71,7 @@ Output power and gain against the available input power at the three corners, fr
 
 ![Iq against code](datasheet_iq_code.png)
 
-Iq against the DAC code at IBIAS = 10 uA, from the model bench's block run of bias_dac with pa_output at each corner. The dashed line is the 10 mA target, which the search reaches at code 32 (tt), 35 (ss_cold) and 28 (ff_hot).
+Iq against the DAC code at IBIAS = 10 uA, from the model bench's block run of bias_dac with pa_output at each corner. The dashed line is the 10 mA target, and the model bench's trim search ended at code 32 (tt), 35 (ss_cold) and 28 (ff_hot).
 
 ![Calibration at tt](datasheet_calibration.png)
 
