@@ -36,6 +36,7 @@ BRACKET_REFERENCE_DBM = -26.0
 BRACKET_OFFSETS_DB = (-1.5, -0.5, 0.5, 1.5)
 BRACKET_HELD_PERIODS = 60
 REFERENCE_PERIODS = 20
+STEP_EDGE_S = 5e-12
 
 # The knee is read at this multiple of Iq, near the current peak at P1dB drive
 KNEE_CURRENT_RATIO = 2.5
@@ -142,11 +143,7 @@ def write_drive(env, name, steps, peak=schedule.emf_peak):
     for number, (level, periods, held) in enumerate(steps, 1):
         rows.append((number, elapsed / F0, (elapsed + periods) / F0, level, held))
         elapsed += periods
-    points = [(0.0, peak(rows[0][3]))]
-    for row, following in zip(rows, rows[1:]):
-        points.append((row[2], peak(row[3])))
-        points.append((row[2] + 5e-12, peak(following[3])))
-    points.append((rows[-1][2], peak(rows[-1][3])))
+    points = schedule.pwl(rows, STEP_EDGE_S, peak)
     drive = os.path.join(env["dir"], f"{name}_drive.inc")
     with open(drive, "w") as stream:
         stream.write("Venv ENV 0 PWL(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")\n")
@@ -157,18 +154,6 @@ def write_drive(env, name, steps, peak=schedule.emf_peak):
 
 def dbv_peak(level):
     return 10 ** (level / 20)
-
-
-def held_settled(step, time_s, data, columns, name):
-    """Refuse a held step whose mean currents still move between its last two windows."""
-    end = step["stop"]
-    earlier = end - compression.READ_PERIODS / F0
-    for column in columns:
-        now = spectrum.mean(time_s, data[column], F0, compression.READ_PERIODS, end)
-        before = spectrum.mean(time_s, data[column], F0, compression.READ_PERIODS, earlier)
-        if abs(now - before) >= compression.SETTLED_SHARE * abs(now):
-            raise BenchError(f"{name}: held step {step['step']} has not settled, mean {column} "
-                             f"moved {100 * abs(now - before) / abs(now):.2f}% between its last two windows")
 
 
 def read_data(env, name, columns):
@@ -309,7 +294,7 @@ def output_stage(env, code):
     rows = []
     for step in table:
         if step["held"]:
-            held_settled(step, time_s, data, ("i_output",), "output_stage")
+            compression.settled(step, time_s, data, F0, ("i_output",), unit="dBV")
         drive_v, _ = spectrum.harmonic(time_s, data["v_drive"], F0, 1, compression.READ_PERIODS, step["stop"])
         load_v, _ = spectrum.harmonic(time_s, data["v_load"], F0, 1, compression.READ_PERIODS, step["stop"])
         mean = spectrum.mean(time_s, data["i_output"], F0, compression.READ_PERIODS, step["stop"])
@@ -358,7 +343,7 @@ def driver_amam(env, code):
     rows = []
     for step in table:
         if step["held"]:
-            held_settled(step, time_s, data, ("i_driver", "i_output"), "driver_amam")
+            compression.settled(step, time_s, data, F0, ("i_driver", "i_output"))
         drive_v, _ = spectrum.harmonic(time_s, data["v_drive"], F0, 1, compression.READ_PERIODS, step["stop"])
         mean = spectrum.mean(time_s, data["i_output"], F0, compression.READ_PERIODS, step["stop"])
         gain = 20 * math.log10(drive_v / schedule.emf_peak(step["pin"]))

@@ -77,18 +77,24 @@ def read_step(step, time, table, f0):
     for name in ("p_supply", "i_output", "i_driver"):
         step[name] = spectrum.mean(time, table[name], f0, READ_PERIODS, end)
 
-    # Compare the currents with the ten periods before
-    step["moved"] = 0.0
-    if step["held"]:
-        earlier = end - READ_PERIODS / f0
-        for name in ("i_output", "i_driver"):
-            before = spectrum.mean(time, table[name], f0, READ_PERIODS, earlier)
-            change = abs(step[name] - before) / max(abs(step[name]), 1e-15)
-            step["moved"] = max(step["moved"], change)
-            if change >= SETTLED_SHARE:
-                raise ScheduleError(
-                    f"held step {step['step']} ({step['pin']:g} dBm) has not settled: mean {name} "
-                    f"moved {100 * change:.2f}% between its last two sets of {READ_PERIODS} periods")
+    step["moved"] = settled(step, time, table, f0, ("i_output", "i_driver")) if step["held"] else 0.0
+
+
+def settled(step, time, table, f0, names, unit="dBm"):
+    """Largest share by which a held step's mean currents moved from the ten periods before; refuse 0.5% or more."""
+    moved = 0.0
+    end = step["stop"]
+    earlier = end - READ_PERIODS / f0
+    for name in names:
+        now = spectrum.mean(time, table[name], f0, READ_PERIODS, end)
+        before = spectrum.mean(time, table[name], f0, READ_PERIODS, earlier)
+        change = abs(now - before) / max(abs(now), 1e-15)
+        moved = max(moved, change)
+        if change >= SETTLED_SHARE:
+            raise ScheduleError(
+                f"held step {step['step']} ({step['pin']:g} {unit}) has not settled: mean {name} "
+                f"moved {100 * change:.2f}% between its last two sets of {READ_PERIODS} periods")
+    return moved
 
 
 def crossing(steps, target):

@@ -36,6 +36,13 @@ def folder(run, bench, name):
     return path
 
 
+def dress(axes, xlabel, ylabel, legend_size=7, which="major"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which=which, linewidth=0.3)
+    axes.legend(fontsize=legend_size)
+
+
 def finish(figure, path, label):
     figure.text(0.01, 0.01, f"tools/datasheet_plots.py, {label}", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -57,17 +64,12 @@ def plot_sparam(run, out, label):
                            label=f"S11 {corner}")
         mu_axes.semilogx(frequency, wrdata.column(table, data, "mu_trace"), color=colour, label=corner)
     gain_axes.axvline(2.4, color="0.6", linewidth=0.8)
-    gain_axes.set_xlabel("frequency (GHz)")
-    gain_axes.set_ylabel("dB")
     gain_axes.set_ylim(-40, 30)
-    gain_axes.grid(True, which="both", linewidth=0.3)
+    dress(gain_axes, "frequency (GHz)", "dB", legend_size=6, which="both")
     gain_axes.legend(fontsize=6, ncol=2)
     mu_axes.axhline(1.0, color="0.3", linewidth=0.8)
-    mu_axes.set_xlabel("frequency (GHz)")
-    mu_axes.set_ylabel("mu")
     mu_axes.set_ylim(0.9, 2.5)
-    mu_axes.grid(True, which="both", linewidth=0.3)
-    mu_axes.legend(fontsize=6)
+    dress(mu_axes, "frequency (GHz)", "mu", legend_size=6, which="both")
     finish(figure, os.path.join(out, "datasheet_sparam.png"), label)
 
 
@@ -88,14 +90,8 @@ def plot_compression(run, out, schedule, label):
         gain_axes.plot(pin, [step["gain"] for step in steps], marker=".", color=colour,
                        label=f"{corner}, OP1dB {figures['op1db_dbm']:.2f} dBm")
         gain_axes.axvline(figures["ip1db_dbm"], color=colour, linewidth=0.6, linestyle=":")
-    power_axes.set_xlabel("available input power (dBm)")
-    power_axes.set_ylabel("output power into 50 ohm (dBm)")
-    power_axes.grid(True, linewidth=0.3)
-    power_axes.legend(fontsize=7)
-    gain_axes.set_xlabel("available input power (dBm)")
-    gain_axes.set_ylabel("gain (dB)")
-    gain_axes.grid(True, linewidth=0.3)
-    gain_axes.legend(fontsize=7)
+    dress(power_axes, "available input power (dBm)", "output power into 50 ohm (dBm)")
+    dress(gain_axes, "available input power (dBm)", "gain (dB)")
     finish(figure, os.path.join(out, "datasheet_compression.png"), label)
 
 
@@ -119,10 +115,7 @@ def plot_iq_code(run, out, label):
         axes.plot([code for code, _ in points], [iq for _, iq in points], marker=".", color=COLOURS[corner],
                   label=corner)
     axes.axhline(10.0, color="0.3", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("DAC code")
-    axes.set_ylabel("Iq (mA)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
+    dress(axes, "DAC code", "Iq (mA)")
     finish(figure, os.path.join(out, "datasheet_iq_code.png"), label)
 
 

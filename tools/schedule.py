@@ -49,12 +49,13 @@ def build(f0, first, last, step, periods, held, hold_periods, ramp):
     return rows
 
 
-def pwl(rows, ramp):
-    points = [(0.0, emf_peak(rows[0][3]))]
+def pwl(rows, ramp, peak=emf_peak):
+    """Envelope points of rows (step, start_s, stop_s, level, held), with peak turning a level into volts."""
+    points = [(0.0, peak(rows[0][3]))]
     for row, following in zip(rows, rows[1:]):
-        points.append((row[2], emf_peak(row[3])))
-        points.append((row[2] + ramp, emf_peak(following[3])))
-    points.append((rows[-1][2], emf_peak(rows[-1][3])))
+        points.append((row[2], peak(row[3])))
+        points.append((row[2] + ramp, peak(following[3])))
+    points.append((rows[-1][2], peak(rows[-1][3])))
     return points
 
 

@@ -44,7 +44,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 | VCC, VSS | supply | 3.0 to 3.6 V | analog supply and the one ground |
 | VCCPA | output | VCC minus 120 mV at target | supply of the collector choke, through Rsense. At most 1 nF may be placed on it, because the sensed drop must settle within 200 ns of each code step (1 nF with the 12 ohm Rsense is a 12 ns time constant) |
 | VDD_LOGIC | supply | 1.08 to 1.32 V | calibration logic and comparator output |
-| IBIAS | input | 10 uA into the pin | reference of the DAC and of the driver current (the pin settles at 1.84 to 2.19 V over the crossings) |
+| IBIAS | input | 10 uA into the pin | reference of the DAC and of the driver current (the pin settles at 1.84 to 2.19 V over the crossings, from `make crossings` on commit 728fc33 with the RF cores extracted) |
 | IREF | input | 100 uA out of the pin | calibration reference, 10 mA target = IREF x Rref / Rsense |
 | CLK | input | VDD_LOGIC | 2 MHz calibration clock. The comparator strobes while CLK is low |
 | RST_N | input | VDD_LOGIC | power-on reset, released on a falling CLK edge |
@@ -141,7 +141,7 @@ Some decks run outside CI, from bench/crossings.toml, a configuration with the c
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s. One compression run on the two extracted cores takes about 3.6 minutes. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
 
 ### Calibration logic
 
@@ -245,4 +245,4 @@ The worst setup paths are the code outputs against their 20 ns budget. The worst
 
 signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Every row, part and fault of the specification is built and met, so the list holds no item. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
 
-These were not checked: the voltages across the sg13_hv devices against the kit's safe operating area (during the supply ramp the IBIAS pin peaks at 4.87 V at ss_cold_hv, and the DAC's input device sees 3.98 V from drain to source), and the amplifier's noise. The flow times both of its corners with the platform's one set of RC rules.
+These were not checked: the voltages across the sg13_hv devices against the kit's safe operating area (during the supply ramp the IBIAS pin peaks at 4.87 V at ss_cold_hv, and the DAC's input device sees 3.98 V from drain to source, from the startup deck of `make crossings` on commit 728fc33 with the RF cores extracted), and the amplifier's noise. The flow times both of its corners with the platform's one set of RC rules.

@@ -34,17 +34,17 @@ Every on-chip ground leaves through the one VSS pin. Every figure below was take
 | Capacitance on VCCPA | | | 1 | nF |
 | Ground-return inductance of VSS | | 0.3 | | nH |
 
-IBIAS sets the DAC's unit current and the driver current, and the calibration takes out its error: with IBIAS 20% low or high the search still ended within 0.1% of its target at tt (crossings record). The pin sits at 1.84 to 2.19 V once settled, so the source needs that compliance. IREF sets the target, which moves with it: Iq = IREF x Rref / Rsense, and Rref and Rsense are ten units of one rsil geometry (in series and in parallel), so their ratio of 100 holds at every corner.
+IBIAS sets the DAC's unit current and the driver current, and the calibration takes out its error: with IBIAS 20% low or high the search still ended within 0.1% of its target at tt. The pin settles at 1.84 to 2.19 V over the crossings, so the source needs that compliance. Both figures are from `make crossings` on commit 728fc33 (doc/crossings.md), with the RF cores extracted. IREF sets the target, which moves with it: Iq = IREF x Rref / Rsense, and Rref and Rsense are ten units of one rsil geometry (in series and in parallel), so their ratio of 100 holds at every corner.
 
-At most 1 nF may be placed on VCCPA. The comparator reads the drop across Rsense, and the drop must settle within 0.5% of its final value 200 ns after a code step, before the next decision. With 1 nF and the 12 ohm Rsense the time constant is 12 ns, and the settling row reads at most 0.17% at the sign-off corners.
+At most 1 nF may be placed on VCCPA. The comparator reads the drop across Rsense, and the drop must settle within 0.5% of its final value 200 ns after a code step, before the next decision. With 1 nF and the 12 ohm Rsense the time constant is 12 ns, and the settling row reads at most 0.17% at the sign-off corners (the CI run of 9e47641 under Results, RF cores extracted).
 
 ## Start-up and calibration
 
-Hold RST_N low while the supplies come up, and release it on a falling CLK edge once they are within range. In every bench the supplies ramp from zero in 0.5 us and RST_N is released at 1.25 us. The self-biased blocks (the driver's current source, the cascode bias, the DAC's mirror and follower loop) settle within 1.02 us of the start of the ramp at every corner and crossing (crossings record, startup bench), and a 50 ns supply ramp calibrates as well as a 0.5 us one. A release 0.75 us after the supplies have reached their range is therefore enough.
+Hold RST_N low while the supplies come up, and release it on a falling CLK edge once they are within range. In every bench the supplies ramp from zero in 0.5 us and RST_N is released at 1.25 us. The self-biased blocks (the driver's current source, the cascode bias, the DAC's mirror and follower loop) settle within 1.02 us of the start of the ramp at every crossing, and a 50 ns supply ramp calibrates as well as a 0.5 us one (startup and calibration_ramp_fast benches of `make crossings` on commit 728fc33, RF cores extracted). A release 0.75 us after the supplies have reached their range is therefore enough.
 
 The search starts at code 32 on the first rising CLK edge after RST_N rises, and decides one bit on each later rising edge. The comparator strobes while CLK is low and its SR latch holds each decision from the falling edge until the next one, so cal_sar reads a settled decision at the rising edge. A half-step cell of the DAC is off while the search runs and on once it ends, which centres the result on the target. DONE rises on the 7th rising edge, 3.25 us after the release at 2 MHz, and the code is held until RST_N falls again. FAULT rises with DONE when the search ended at code 0 or 63, which means that the target was out of the DAC's range (for example with IREF open).
 
-Iq is not trimmed again after DONE. With the code held, Iq drifts by about 0.046% per kelvin (from 3.43% below to 3.23% above its target from -40 to 105 C after a calibration at 27 C, drift bench at tt).
+Iq is not trimmed again after DONE. With the code held, Iq drifts by about 0.046% per kelvin (from 3.43% below to 3.23% above its target from -40 to 105 C after a calibration at 27 C, drift bench at tt of `make crossings` on commit 728fc33, RF cores extracted).
 
 ## Typical performance
 
@@ -164,7 +164,7 @@ pa_output, drawn by layout/pa_output.py: eight identical cells (common-emitter H
 ## Limitations
 
 - The noise of the amplifier was not simulated.
-- The gate, drain and source voltages of the sg13_hv devices were not checked against the kit's safe operating area. During the supply ramp the IBIAS pin peaks at 4.87 V (ss_cold_hv, startup bench), and the DAC's input device then sees 3.98 V from drain to source for less than the ramp time.
-- Iq is trimmed once, at reset, and drifts by about 0.046% per kelvin afterwards (drift bench at tt).
+- The gate, drain and source voltages of the sg13_hv devices were not checked against the kit's safe operating area. During the supply ramp the IBIAS pin peaks at 4.87 V (ss_cold_hv, startup bench of `make crossings` on commit 728fc33), and the DAC's input device then sees 3.98 V from drain to source for less than the ramp time (the same deck at ss_cold_hv, run once by hand with its node voltages saved). Both are from the RF cores extracted and bias_dac as a schematic.
+- Iq is trimmed once, at reset, and drifts by about 0.046% per kelvin afterwards (drift bench, above).
 - bias_dac and sense_comparator are not drawn. Their figures come from their schematics with estimated wire loads.
-- The gain exceeds the plan's 20 dB ceiling at the fast corner (21.9 dB at ff_hot and -40 C). The ground-loop rows that the ceiling protects hold there (0.496 against 1 and 0.289 against 0.5).
+- The gain exceeds the plan's 20 dB ceiling at the fast corner (21.9 dB at ff_hot and -40 C in the CI run of 9e47641). The ground-loop rows that the ceiling protects hold there (0.496 against 1 and 0.289 against 0.5).
