@@ -44,7 +44,7 @@ LAYOUTS := $(BUILD)/gds/pa_output.gds $(BUILD)/gds/pa_driver.gds
 
 layout: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: layout/%.py | $(BUILD)/gds
+$(BUILD)/gds/%.gds: layout/%.py layout/drawing.py | $(BUILD)/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
 
 $(BUILD)/gds:

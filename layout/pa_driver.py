@@ -1,16 +1,12 @@
 # PA driver layout
 
-import os
 import sys
 
-KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path.append(KLAYOUT_TECH + "/python")
-sys.path.append(KLAYOUT_TECH + "/python/pycell4klayout-api/source/python")
-
 import pya
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
-FIXED_CELLS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+from drawing import (CONTACT, NWELL, POLY, THICK_OXIDE, begin, box, fixed_npn, label, layout, pcell, place,
+                     snap, stack, via_array, write)
+
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_driver.gds"
 
 # Device sizes in um, as in spice/pa_driver.spice
@@ -34,84 +30,11 @@ SIZE = {
 }
 HBT_CELLS = 4
 
-METAL = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
-STACK = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-# via layer, size, space, enclosure by the metals on both sides
-VIA = {
-    "M1": ((19, 0), 0.19, 0.29, 0.06),
-    "M2": ((29, 0), 0.19, 0.29, 0.06),
-    "M3": ((49, 0), 0.19, 0.29, 0.06),
-    "M4": ((66, 0), 0.19, 0.29, 0.06),
-    "M5": ((125, 0), 0.42, 0.42, 0.42),
-    "TM1": ((133, 0), 0.9, 1.06, 0.5),
-}
-PIN = {name: (layer, 2) for name, (layer, _) in METAL.items()}
-TEXT = {name: (layer, 25) for name, (layer, _) in METAL.items()}
-POLY = (5, 0)
-CONTACT = (6, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
-
 # Contact strip of each resistor kind, as (near, far) distance from the end of its body
 RESISTOR_STRIP = {"rsil": (0.07, 0.33), "rppd": (0.13, 0.43), "rhigh": (0.15, 0.41)}
 FINGER_PITCH = 1.38
 
-GRID = 0.005
-
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("pa_driver")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(metal, x1, y1, x2, y2, purpose=None):
-    layer = METAL[metal] if purpose is None else purpose
-    top.shapes(layout.layer(*layer)).insert(
-        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def via_array(lower, x1, y1, x2, y2, inset_x=None, inset_y=None):
-    layer, size, space, enclosure = VIA[lower]
-    inset_x = enclosure if inset_x is None else inset_x
-    inset_y = enclosure if inset_y is None else inset_y
-    columns = max(1, int((x2 - x1 - 2 * inset_x + space) / (size + space)))
-    rows = max(1, int((y2 - y1 - 2 * inset_y + space) / (size + space)))
-    left = snap((x1 + x2 - columns * (size + space) + space) / 2)
-    bottom = snap((y1 + y2 - rows * (size + space) + space) / 2)
-    shapes = top.shapes(layout.layer(*layer))
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * (size + space)
-            y = bottom + row * (size + space)
-            shapes.insert(pya.DBox(snap(x), snap(y), snap(x + size), snap(y + size)))
-
-
-def stack(lower, upper, x1, y1, x2, y2):
-    first, last = STACK.index(lower), STACK.index(upper)
-    for metal in STACK[first:last + 1]:
-        box(metal, x1, y1, x2, y2)
-    for metal in STACK[first:last]:
-        via_array(metal, x1, y1, x2, y2)
-
-
-def label(metal, text, x, y, port=False):
-    layer = PIN[metal] if port else TEXT[metal]
-    if port:
-        box(metal, x - 0.5, y - 0.5, x + 0.5, y + 0.5, purpose=layer)
-    top.shapes(layout.layer(*layer)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-
-
-def pcell(name, **parameters):
-    values = {key: value if key == "ng" else f"{value}u" for key, value in parameters.items()}
-    return layout.create_cell(name, "SG13_dev", values)
+top = begin("pa_driver")
 
 
 def resistor(kind, name, x, y):
@@ -156,11 +79,7 @@ def end_pad(strip, upper, outward, length=2.0, width=None):
     return pad
 
 
-# Take the fixed npn13G2 cell, because the kit's npn generator draws what its DRC deck refuses
-library = pya.Layout()
-library.read(FIXED_CELLS)
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(library.cell("npn13G2"))
+npn = fixed_npn()
 
 # Floor plan
 VSS_BAR = (0.0, 8.0)
@@ -359,9 +278,4 @@ while x < RIGHT - 2.0:
     x += 20.0
 label("M2", "VSS", Q_MIDDLE, sum(VSS_BAR) / 2, port=True)
 
-# Write the GDS without PCell context, so that every tool reads plain cells
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
-print(f"pa_driver: wrote {OUTPUT}")
+write(OUTPUT)

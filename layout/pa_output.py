@@ -1,96 +1,16 @@
 # PA output stage layout
 
-import os
 import sys
 
-KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path.append(KLAYOUT_TECH + "/python")
-sys.path.append(KLAYOUT_TECH + "/python/pycell4klayout-api/source/python")
+from drawing import begin, box, fixed_npn, label, pcell, place, stack, via_array, write
 
-import pya
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
-
-FIXED_CELLS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_output.gds"
 
-METAL = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
-STACK = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-# via layer, size, space, enclosure by the metals on both sides
-VIA = {
-    "M1": ((19, 0), 0.19, 0.29, 0.06),
-    "M2": ((29, 0), 0.19, 0.29, 0.06),
-    "M3": ((49, 0), 0.19, 0.29, 0.06),
-    "M4": ((66, 0), 0.19, 0.29, 0.06),
-    "M5": ((125, 0), 0.42, 0.42, 0.42),
-    "TM1": ((133, 0), 0.9, 1.06, 0.5),
-}
-PIN = {name: (layer, 2) for name, (layer, _) in METAL.items()}
-TEXT = {name: (layer, 25) for name, (layer, _) in METAL.items()}
-
-GRID = 0.005
 UNITS = 8
 PITCH = 30.0
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("pa_output")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(metal, x1, y1, x2, y2, purpose=None):
-    layer = METAL[metal] if purpose is None else purpose
-    top.shapes(layout.layer(*layer)).insert(
-        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def via_array(lower, x1, y1, x2, y2, inset_x=None, inset_y=None):
-    layer, size, space, enclosure = VIA[lower]
-    inset_x = enclosure if inset_x is None else inset_x
-    inset_y = enclosure if inset_y is None else inset_y
-    columns = max(1, int((x2 - x1 - 2 * inset_x + space) / (size + space)))
-    rows = max(1, int((y2 - y1 - 2 * inset_y + space) / (size + space)))
-    left = snap((x1 + x2 - columns * (size + space) + space) / 2)
-    bottom = snap((y1 + y2 - rows * (size + space) + space) / 2)
-    shapes = top.shapes(layout.layer(*layer))
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * (size + space)
-            y = bottom + row * (size + space)
-            shapes.insert(pya.DBox(snap(x), snap(y), snap(x + size), snap(y + size)))
-
-
-def stack(lower, upper, x1, y1, x2, y2):
-    first, last = STACK.index(lower), STACK.index(upper)
-    for metal in STACK[first:last + 1]:
-        box(metal, x1, y1, x2, y2)
-    for metal in STACK[first:last]:
-        via_array(metal, x1, y1, x2, y2)
-
-
-def label(metal, text, x, y, port=False):
-    layer = PIN[metal] if port else TEXT[metal]
-    if port:
-        box(metal, x - 0.5, y - 0.5, x + 0.5, y + 0.5, purpose=layer)
-    top.shapes(layout.layer(*layer)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-
-
-def pcell(name, **parameters):
-    return layout.create_cell(name, "SG13_dev", {key: f"{value}u" for key, value in parameters.items()})
-
-
-# Take the fixed npn13G2 cell, because the kit's npn generator draws what its DRC deck refuses
-library = pya.Layout()
-library.read(FIXED_CELLS)
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(library.cell("npn13G2"))
+top = begin("pa_output")
+npn = fixed_npn()
 
 
 # npn13G2 pins, relative to the cell origin
@@ -307,9 +227,4 @@ via_array("TM1", 401.0, 61.0, 411.0, 65.93)
 box("M5", 404.0, 66.0, 408.0, VCC_BAR[1])
 stack("M3", "M5", 404.0, VCC_BAR[0], 408.0, VCC_BAR[1])
 
-# Write the GDS without PCell context, so that every tool reads plain cells
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
-print(f"pa_output: wrote {OUTPUT}")
+write(OUTPUT)
