@@ -1,12 +1,15 @@
 * Tiara-bias test board
 
+* Ground return of every bench, 0.3 nH unless a run sets lgnd (signoff sim ... --at lgnd=0.45n)
+.param lgnd = 0.3n
+
 .subckt board RFSRC RFIN RFOUT RFLOAD VCC VCCPA VSS VDD_LOGIC IBIAS IREF ramp=0 tramp=0.5u iref=100u ibias=10u probe=0
-+ lin=6.1n cin=0.5p lchoke=10n cout=0.74p lout=3.7n
++ lin=6.1n cin=0.5p lchoke=10n cout=0.74p lout=3.7n lgnd=0.3n
 
 * Ground return
 * The probe source is 0 V and carries AC only with probe=1, so other benches are unchanged.
 Vprobe VSS gnd_probe DC 0 AC {probe}
-Lgnd gnd_probe 0 0.3n
+Lgnd gnd_probe 0 {lgnd}
 
 * Input match
 Lin RFSRC in_l {lin}

@@ -17,7 +17,7 @@
 
 * Device and board
 xdut rfin rfout vcc vccpa vss vdd_logic ibias iref code5 code4 code3 code2 code1 code0 clk en cmp tiara_bias
-xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board ramp=0
+xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board ramp=0 lgnd={lgnd}
 
 * Source and load, no drive
 Rsource rfsrc 0 50

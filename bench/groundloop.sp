@@ -5,7 +5,7 @@
 
 * Device and board
 xdut rfin rfout vcc vccpa vss vdd_logic ibias iref code5 code4 code3 code2 code1 code0 clk en cmp tiara_bias
-xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board probe=1
+xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board probe=1 lgnd={lgnd}
 
 * Logic levels through 1 kohm
 .include bench/code_drive.inc
@@ -47,6 +47,8 @@ foreach pass 1 2
   op
   let lgnd = @l.xboard.lgnd[inductance]
   set lgnd = "$&lgnd"
+  let lgnd_nh = 1e9*lgnd
+  echo "ground_return_nh = $&lgnd_nh"
   let ie = @q.xdut.xdriver.xq1.qnpn13g2[ic] + @q.xdut.xdriver.xq1.qnpn13g2[ib]
   let r = (v(xdut.xdriver.emit) - v(vss))/ie
   set r_driver = "$&r"

@@ -20,7 +20,8 @@ Cblock out load 100p
 Rload load 0 100
 
 * Ground return
-Lgnd vss 0 0.3n
+.param lgnd = 0.3n
+Lgnd vss 0 {lgnd}
 
 * Supply with board decoupling
 Vvcc vcc_src 0 DC {vdd}

@@ -10,7 +10,8 @@ XRER eref vss vss rsil w=2u l=17.2u
 XRBR vbias bref vss rppd w=1u l=7.5u
 
 * Ground return
-Lgnd vss 0 0.3n
+.param lgnd = 0.3n
+Lgnd vss 0 {lgnd}
 
 * Supply with board decoupling
 Vvcc vcc_src 0 DC {vdd}

@@ -13,7 +13,7 @@ cpbias pbias vss 6f
 .include ../../bench/board.spice
 
 * Board: input match, ground return, supplies and the bench references
-xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board
+xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lgnd}
 
 * Stand-ins for the sense resistors, so that the board's choke and IREF source have their DC paths
 rsense vcc vccpa 12

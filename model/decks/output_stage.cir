@@ -5,7 +5,7 @@
 .include ../../bench/board.spice
 
 * Board: ground return, supplies, IBIAS, collector choke and output match
-xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board
+xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lgnd}
 rsource rfsrc 0 50
 rrfload rfload 0 50
 
