@@ -10,7 +10,7 @@ BUILD := build
 JOBS ?= $(shell nproc)
 
 .PHONY: all rtl logic flow test schedule signoff check calibration crossings mismatch model-records \
-	gain-1ps-check datasheet-plots layout layout-pictures clean
+	gain-1ps-check datasheet-plots layout layout-pictures ground-margin load-mismatch clean
 
 all: rtl
 
@@ -165,6 +165,32 @@ model-records: layout
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	$(PYTHON) tools/model_records.py --runs $(BUILD)/model/runs/spec/model --build $(BUILD)/model \
 		--commit $$commit --command "$$command" --out doc/model.md || status=1; \
+	exit $$status
+
+# Ground-return tolerance: the stability benches at the three corners and temperatures over a swept ground return
+MARGIN_LGND ?= 0.3n,0.35n,0.4n,0.45n,0.5n,0.55n,0.6n
+
+ground-margin: rtl layout
+	@mkdir -p $(BUILD)/ground_margin
+	@status=0; commit=$$(git describe --always --dirty); \
+	command="signoff sim signoff/tiara.toml sparam groundloop kick --corner tt,ss_cold,ff_hot --at temp=-40,27,105 --at lgnd=$(MARGIN_LGND)"; \
+	$$command -j $(JOBS) --out $(BUILD)/ground_margin/runs | tee $(BUILD)/ground_margin/runs.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(PYTHON) tools/ground_margin.py --values $(BUILD)/ground_margin/runs/spec/values.csv --lgnd $(MARGIN_LGND) \
+		--commit $$commit --command "$$command" --out doc/ground_margin.md || status=1; \
+	exit $$status
+
+# Load mismatch: the stepped drive into 50 ohm and a 3:1 load at four phases, at 3.6 V and the three corners
+LOAD_CORNERS ?= tt,ss_cold,ff_hot
+
+load-mismatch: rtl layout
+	@mkdir -p $(BUILD)/load_mismatch
+	@status=0; commit=$$(git describe --always --dirty); \
+	command="signoff sim bench/margins.toml compression_load --corner $(LOAD_CORNERS) --at vdd=3.6 --at load=0,1,2,3,4"; \
+	$$command -j $(JOBS) --out $(BUILD)/load_mismatch/runs | tee $(BUILD)/load_mismatch/runs.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(PYTHON) tools/load_mismatch.py --runs $(BUILD)/load_mismatch/runs/spec/compression_load --corners $(LOAD_CORNERS) \
+		--commit $$commit --command "$$command" --out doc/load_mismatch.md || status=1; \
 	exit $$status
 
 clean:

@@ -15,7 +15,18 @@ xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lg
 .param f0=2.4e9
 Bdrive emf 0 V = v(env)*sin(2*pi*f0*time)
 Rsource emf rfsrc 50
-Rload rfload 0 50
+
+* Load at the board port: 50 ohm, or a 3:1 mismatch with load = 1 to 4
+* The reactance of the two complex loads is exact at f0 only, as an antenna's would be near its band.
+.param load = 0
+Rload rfload load_x {load == 1 ? 16.67 : load == 2 ? 150 : load >= 3 ? 30 : 50}
+.if (load == 3)
+Lload load_x 0 {40/(6.2831853*f0)}
+.elseif (load == 4)
+Cload load_x 0 {1/(6.2831853*f0*40)}
+.else
+Vload load_x 0 DC 0
+.endif
 
 * The step is fixed to resolve the second harmonic over every carrier period.
 .tran 4p {t_stop} 0 4p

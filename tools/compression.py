@@ -117,6 +117,22 @@ def interpolate(steps, name, pin):
     raise ScheduleError(f"the drive {pin:g} dBm lies outside the steps")
 
 
+def peaks_at(time, table, steps, pin):
+    """Peak Vce and Vcb over the whole of the first step at or above the drive pin; return the step and the peaks."""
+    step = next((step for step in steps if step["pin"] >= pin - 1e-9), None)
+    if step is None:
+        raise ScheduleError(f"no step reaches the drive {pin:g} dBm")
+    window = (step["start"], step["stop"])
+    peaks = {}
+    for name, prefix in (("vce_peak_driver_v", "vce_driver"), ("vce_peak_output_v", "vce_output"),
+                         ("vcb_peak_cascode_v", "vcb_cascode")):
+        columns = [table[key] for key in table if key.startswith(prefix)]
+        if not columns:
+            raise ScheduleError(f"no {prefix} columns")
+        peaks[name] = max(spectrum.peak(time, values, *window) for values in columns)
+    return step, peaks
+
+
 def analyse(time, table, steps, f0):
     check_fit(steps, time, f0)
     for step in steps:
@@ -136,15 +152,7 @@ def analyse(time, table, steps, f0):
     driver_at_p1db = interpolate(steps, "driver_gain", ip1db)
 
     # Read peaks over the whole of the first step at or above P1dB drive
-    at_p1db = next((step for step in steps if step["pin"] >= ip1db - 1e-9), None)
-    if at_p1db is None:
-        raise ScheduleError("no step reaches the P1dB drive")
-    window = (at_p1db["start"], at_p1db["stop"])
-    peaks = {}
-    for name, prefix in (("vce_peak_driver_v", "vce_driver"), ("vce_peak_output_v", "vce_output"),
-                         ("vcb_peak_cascode_v", "vcb_cascode")):
-        columns = [table[key] for key in table if key.startswith(prefix)]
-        peaks[name] = max(spectrum.peak(time, values, *window) for values in columns)
+    at_p1db, peaks = peaks_at(time, table, steps, ip1db)
 
     # Read the harmonic at the step nearest 3 dB below P1dB
     backed_off = min(steps, key=lambda step: abs(step["pin"] - (ip1db - 3.0)))
