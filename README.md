@@ -127,6 +127,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | comparator_offset | bench/comparator_offset.sp | the comparator's own input offset, by bisection |
 | comparator_hold | bench/comparator_hold.sp | decisions that are wrong or do not hold through the rising CLK edge |
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
+| loopgain | tools/loopgain.py (command, with the circuit in bench/loopgain.cir) | phase and gain margin of each bias loop at codes 0 and 63, and the least of each over all loops and both codes |
 | logic_bench | tb/cal_sar_tb.sv, by tb/run.sh | failed checks of cal_sar searching against the model's plant |
 | logic_reset | tb/cal_sar_reset_tb.sv, by tb/run.sh | output bits of cal_sar that are X or Z after reset |
 | model | model/model_bench.py (command, with its decks in model/decks/) | the model's P1dB less the transistors' (p1db_error_db), both P1dB figures and each stage's compression, and the block figures that set the model's parameters. Its Iq against code goes to iq_code.csv in the run folder |
@@ -142,6 +143,47 @@ Some decks run outside CI, from bench/crossings.toml, a configuration with the c
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
 The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
+
+### Bias loops
+
+The loopgain bench shows the stability of the four feedback loops of the bias blocks directly, not only through the settling bench's step response. tools/loopgain.py reads the cells' netlist from signoff ($SIGNOFF_NETLIST), finds each loop's break by the model and the nets of a device's terminals (so it also works on an extracted netlist, whose devices are renumbered), moves that terminal onto a probe and runs the whole circuit with the board in one ngspice deck. The probe is a 0 V source in series with the terminal and a 0 A source into the device's side, so the operating point is unchanged. The code is forced with the levels of bench/code_drive.inc (EN low), and each loop is swept from 10 Hz to 100 GHz at 50 points a decade at codes 0 and 63.
+
+| Loop | Break | Measure |
+|---|---|---|
+| dac_mirror | bias_dac: base of XQFOLLOW on ref (ref, follower, VBIAS, ballast chain, bref, XQREF, cref, XRCREF, with the PMOS fold and XCCOMP at ref) | Tian's return ratio |
+| dac_gate | bias_dac: gate of XMFOLLOW on IBIAS (IBIAS, gate-line follower, ngate, XMIN's gate, XMIN's drain) | Tian's return ratio |
+| vcasc | pa_output: emitter of XQF on vcasc (divider, follower, both bypass MIMs, pull-down, cascode bases) | load over follower impedance at the emitter lead |
+| driver_bias | pa_driver: the end of XRB on base (XMP1's current into OUT, XRB, the base of XQ1) | Tian's return ratio |
+
+Tian's return ratio comes from two AC runs, one with 1 V in the probe and one with 1 A into the device's side, and it holds for any break through which the whole loop passes. A follower's feedback lies in its own Vbe, so no wire breaks it, and the two sides of its emitter lead are one-ports whose Tian ratio is zero. Its loop gain is therefore the voltage-injection ratio, the load's impedance over the follower's (gm times the load at low frequency). Every reading is taken against the cell's own VSS, and the injected current returns to it. Against the board ground the vcasc ratio also carries the ground-return loop through the 0.3 nH, which the ground-loop rows cover.
+
+The phase margin is the least distance of the phase from -180 degrees over every crossing of |T| = 1. The gain margin is the least factor by which the loop gain may rise or fall before the Nyquist curve meets -1, read wherever the curve crosses the negative real axis. The run prints a note, and never passes silently, in these cases:
+
+| Case | Printed |
+|---|---|
+| the phase never reaches -180 degrees while the magnitude of T is below 1 | the gain margin as the inverse of that magnitude at 100 GHz, a lower bound, which must be at least 20 dB or the run fails |
+| the magnitude of T still at or above 1 at 100 GHz | the run fails |
+| the magnitude of T below 1 at 10 Hz, or T neither in phase nor in antiphase there | the run fails (a probe with its sides swapped reads about -0.5) |
+| T negative at 10 Hz | one open-loop right-half-plane pole is assumed, the run fails unless 1 + T circles zero once counterclockwise, and the gain margin also counts the fall of the loop gain to 1 at 10 Hz |
+| 1 + T circling zero any other number of times | the run fails as unstable |
+
+T is negative at low frequency in two places, and both come from an HBT's self-heating, which is slow enough to act below about 1 MHz. In dac_mirror at code 63 and -40 C (every corner) the reference XQREF does it, and in driver_bias at tt and -40 C and at ff_hot (every temperature) the driver XQ1 does it. With `selft=0` on that one device T turns positive (53 dB at tt and -40 C, 49 dB at ff_hot and 27 C), and a current kick into the probe of dac_mirror at tt, -40 C and code 63 died away within 10 us of a transient run. The unity crossings lie at 2.6 to 1300 MHz, far above the thermal pole.
+
+The rows bias_loop_phase_margin (at least 45 degrees) and bias_loop_gain_margin (at least 10 dB) are judged at the three corners and at -40, 27 and 105 C. The table gives the least phase margin of each loop over both codes and the least gain margin over all loops, from `signoff sim signoff/tiara.toml loopgain --corner tt,ss_cold,ff_hot --at temp=-40,27,105 -j 2` on commit 06a82f0, with pa_driver and pa_output extracted (capacitance only) and bias_dac and sense_comparator as schematics.
+
+| Corner | Temperature (C) | dac_mirror PM (deg) | dac_gate PM (deg) | vcasc PM (deg) | driver_bias PM (deg) | Least gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 60.1 | 63.3 | 92.2 | 90.6 | 22.5 (dac_gate, code 63) |
+| tt | 27 | 59.4 | 63.9 | 92.5 | 91.9 | 22.6 (dac_gate, code 63) |
+| tt | 105 | 57.1 | 64.5 | 93.0 | 94.3 | 22.7 (dac_gate, code 63) |
+| ss_cold | -40 | 62.9 | 64.3 | 92.4 | 92.1 | 22.8 (dac_gate, code 63) |
+| ss_cold | 27 | 62.9 | 65.0 | 92.8 | 100.6 | 22.9 (dac_gate, code 63) |
+| ss_cold | 105 | 62.6 | 65.6 | 93.4 | 106.8 | 23.1 (dac_gate, code 63) |
+| ff_hot | -40 | 56.8 | 62.3 | 91.8 | 90.2 | 22.1 (dac_gate, code 63) |
+| ff_hot | 27 | 54.9 | 63.0 | 92.2 | 91.0 | 22.3 (dac_gate, code 63) |
+| ff_hot | 105 | 49.9 | 63.6 | 92.7 | 91.9 | 22.4 (dac_gate, code 63) |
+
+The thinnest point is dac_mirror at ff_hot and 105 C, 4.9 degrees above the row. The gate-line loop sets the least gain margin everywhere, at its -180 degree crossing near 25 MHz. Each point takes about 11 s (ngspice runs the 16 sweeps in about 8 s). The overshoot of Iq in the settling bench comes from the DAC cells' switching charge rather than from these loops (see the note on the overshoot of Iq after a code step).
 
 ### Calibration logic
 
