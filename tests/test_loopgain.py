@@ -186,7 +186,7 @@ def test_garbled_ratio_fails():
 NETLIST = """* cells
 .subckt pa_driver RFIN OUT VCC VSS PBIAS
 X0 VCC PBIAS damp VCC sg13_hv_pmos w=27.6u l=1u
-X38 base OUT VSS rppd l=26u w=1u b=0
+X38 base OUT VSS rppd l=26u w=1u b=0 ; feedback from OUT to base
 X2 OUT fb VSS rsil l=0.106m w=2u
 Cw3 OUT base 1.8e-16
 XQ1 OUT base emit VSS npn13g2 nx=4
@@ -194,7 +194,7 @@ XQ1 OUT base emit VSS npn13g2 nx=4
 .subckt bias_dac IBIAS VBIAS VCC VSS
 XQFOLLOW VCC ref VBIAS VSS
 + npn13G2 Nx=1
-XQREF cref bref eref VSS npn13G2 Nx=1
+XQREF cref bref eref VSS npn13G2 Nx=1 ; one seventh of ref's load
 .ends bias_dac
 """
 
@@ -205,7 +205,7 @@ MIRROR = Loop("dac_mirror", "bias_dac", "xdut.xdac", "npn13g2", ("VCC", "REF", "
 def test_probe_at_resistor_by_its_nets():
     text = loopgain.insert_probe(NETLIST, DRIVER)
     lines = text.splitlines()
-    assert "X38 loop_driver_bias_device OUT VSS rppd l=26u w=1u b=0" in lines
+    assert "X38 loop_driver_bias_device OUT VSS rppd l=26u w=1u b=0 ; feedback from OUT to base" in lines
     assert "vloop_driver_bias loop_driver_bias_device loop_driver_bias_net dc 0 ac 0" in lines
     assert "vloop_driver_bias_net loop_driver_bias_net base dc 0" in lines
     assert "iloop_driver_bias loop_driver_bias_ground loop_driver_bias_device dc 0 ac 0" in lines
@@ -217,7 +217,7 @@ def test_probe_across_continuation_and_case():
     text = loopgain.insert_probe(NETLIST, MIRROR)
     assert "XQFOLLOW VCC loop_dac_mirror_device VBIAS VSS npn13G2 Nx=1" in text.splitlines()
     assert "vloop_dac_mirror_net loop_dac_mirror_net ref dc 0" in text.splitlines()
-    assert "XQREF cref bref eref VSS npn13G2 Nx=1" in text
+    assert "XQREF cref bref eref VSS npn13G2 Nx=1 ; one seventh of ref's load" in text
 
 
 def test_fingers_share_one_probe():

@@ -139,13 +139,14 @@ def insert_probe(text, loop):
     # Move the device's terminal onto the probe and tie the probe's other nodes to the break and ground nets
     net_name = None
     for first, last, line, _ in found:
-        words = line.split()
+        code, mark, comment = line.partition(";")
+        words = code.split()
         positional = [i for i, word in enumerate(words[1:], 1) if "=" not in word][:-1]
         for i in positional:
             if words[i].lower() == loop.break_net.lower():
                 net_name = words[i]
                 words[i] = names["device"]
-        physical[first] = " ".join(words)
+        physical[first] = " ".join(words) + (f" {mark}{comment}" if mark else "")
         for index in range(first + 1, last + 1):
             physical[index] = "*"
     probe = [
