@@ -1,5 +1,6 @@
 # Layers and drawing primitives of the RF cores
 
+import math
 import os
 import sys
 
@@ -25,6 +26,7 @@ VIA = {
 }
 PIN = {name: (layer, 2) for name, (layer, _) in METAL.items()}
 TEXT = {name: (layer, 25) for name, (layer, _) in METAL.items()}
+ACTIVE = (1, 0)
 POLY = (5, 0)
 CONTACT = (6, 0)
 NWELL = (31, 0)
@@ -113,6 +115,35 @@ def no_fill():
     outline = top.dbbox()
     for layer in NO_FILL:
         top.shapes(layout.layer(*layer)).insert(outline)
+
+
+def no_fill_tiles(largest=400.0):
+    """Cover the whole core with the fill blockages in tiles of at most 'largest' um a side, with the Activ blockage
+    left off every placed device.
+
+    The kit's deck refuses a GatPoly:nofill shape larger than 400 um (GFil.i), so a wider core gets several tiles,
+    one grid step apart. Magic reads Activ:nofill into the plane that also holds poly and the HBT layers and then
+    extracts no device under it, so the Activ blockage has a hole over each device, where no fill fits anyway.
+    """
+    outline = top.bbox()
+    columns = math.ceil(outline.width() * layout.dbu / largest)
+    rows = math.ceil(outline.height() * layout.dbu / largest)
+    gap = round(GRID / layout.dbu)
+    tiles = pya.Region()
+    for column in range(columns):
+        for row in range(rows):
+            x1 = outline.left + column * outline.width() // columns
+            x2 = outline.left + (column + 1) * outline.width() // columns
+            y1 = outline.bottom + row * outline.height() // rows
+            y2 = outline.bottom + (row + 1) * outline.height() // rows
+            tiles.insert(pya.Box(x1, y1, x2 - (gap if column < columns - 1 else 0),
+                                 y2 - (gap if row < rows - 1 else 0)))
+    devices = pya.Region()
+    for instance in top.each_inst():
+        if any(not instance.cell.bbox(layout.layer(*layer)).empty() for layer in (ACTIVE, POLY)):
+            devices.insert(instance.bbox())
+    for layer in NO_FILL:
+        top.shapes(layout.layer(*layer)).insert(tiles - devices if layer == (1, 23) else tiles)
 
 
 def write(path):

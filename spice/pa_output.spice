@@ -56,7 +56,7 @@ XQD2 divlow divlow VSS VSS npn13G2 Nx=1
 XCD divtop VSS cap_cmim w=60u l=60u         ; 5.4 pF, keeps the follower output resistive at RF
 XQF VCC divtop VCASC VSS npn13G2 Nx=4       ; 2.6 mA, 12 ohm output
 * The pull-down sets the sink capability, because avalanche turns the cascode base current outward.
-XRPD VCASC VSS VSS rppd w=2u l=5u           ; 680 ohm, sinks 2.1 mA at 3.0 V and -40 C
+XRPD VCASC VSS VSS rppd w=5u l=12.86u       ; 680 ohm, sinks 2.1 mA at 3.0 V and -40 C, 5 um wide for 3.2 mA at 105 C
 * The bypass is two MIMs, because the kit allows at most 5625 um2 a MIM. Their top plates are on VSS, so that
 * the bottom plates reach the cascode bases in Metal5.
 XCCASC1 VSS VCASC cap_cmim w=117u l=27.3u   ; 4.8 pF, with XCCASC2 VCASC below 22 ohm from 0.1 to 10 GHz
