@@ -33,6 +33,8 @@ NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 # no-fill blockage of the active and metal fill, one for each layer that the chip's filler writes
 NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+# metal fill blockage of every metal, which the kit's metal filler honours
+NO_METAL_FILL = (160, 0)
 
 GRID = 0.005
 
@@ -117,13 +119,14 @@ def no_fill():
         top.shapes(layout.layer(*layer)).insert(outline)
 
 
-def no_fill_tiles(largest=400.0):
-    """Cover the whole core with the fill blockages in tiles of at most 'largest' um a side, with the Activ blockage
-    left off every placed device.
+def block_fill(largest=400.0):
+    """Keep the chip's fill off the whole core with blockages that the kit's deck and Magic's extraction accept.
 
-    The kit's deck refuses a GatPoly:nofill shape larger than 400 um (GFil.i), so a wider core gets several tiles,
-    one grid step apart. Magic reads Activ:nofill into the plane that also holds poly and the HBT layers and then
-    extracts no device under it, so the Activ blockage has a hole over each device, where no fill fits anyway.
+    Metal fill is blocked by NoMetFiller alone, because Magic reads a Metal or TopMetal nofill layer as an
+    obstruction that hides most of the wiring capacitance from the extraction. GatPoly:nofill goes in tiles of at
+    most 'largest' um a side, one grid step apart, because the kit's deck refuses a larger one (GFil.i).
+    Activ:nofill leaves a hole over every placed device with Activ or poly, because Magic reads it into the plane
+    of poly and the HBT layers and then extracts none of them; no fill fits in those holes anyway.
     """
     outline = top.bbox()
     columns = math.ceil(outline.width() * layout.dbu / largest)
@@ -142,8 +145,9 @@ def no_fill_tiles(largest=400.0):
     for instance in top.each_inst():
         if any(not instance.cell.bbox(layout.layer(*layer)).empty() for layer in (ACTIVE, POLY)):
             devices.insert(instance.bbox())
-    for layer in NO_FILL:
-        top.shapes(layout.layer(*layer)).insert(tiles - devices if layer == (1, 23) else tiles)
+    top.shapes(layout.layer(*NO_FILL[0])).insert(tiles - devices)
+    top.shapes(layout.layer(*NO_FILL[1])).insert(tiles)
+    top.shapes(layout.layer(*NO_METAL_FILL)).insert(outline)
 
 
 def write(path):

@@ -2,7 +2,7 @@
 
 import sys
 
-from drawing import begin, box, fixed_npn, label, no_fill_tiles, pcell, place, stack, via_array, write
+from drawing import begin, block_fill, box, fixed_npn, label, pcell, place, stack, via_array, write
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_output.gds"
 
@@ -275,5 +275,5 @@ box("M5", 404.0, 66.0, 408.0, VCC_BAR[1])
 stack("M3", "M5", 404.0, VCC_BAR[0], 408.0, VCC_BAR[1])
 
 # Keep the chip's fill off the core
-no_fill_tiles()
+block_fill()
 write(OUTPUT)
