@@ -136,8 +136,9 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | drift (crossings only) | bench/drift.sp | Iq against its 10 mA target from -40 to 105 C, with the code of a DC trim search at 27 C held |
 | tone_1ps (gain check only) | bench/tone_1ps.sp, post tools/tone.py | gain of the calibration tone at the DC trim search's code, at the calibration bench's 0.5 ns step cap and at a 1 ps step |
 | calibration_ramp_fast, calibration_ibias_low, calibration_ibias_high, calibration_iref_low, calibration_iref_high (crossings only) | bench/calibration_*.sp | the calibration bench with the supplies ramped in 50 ns, IBIAS 20% low or high, or IREF 10% low or high |
+| pa_output_op (crossings only) | bench/pa_output_op.sp | DC current of every path of pa_output at the calibrated code, and the eight collector currents with their spread, for doc/current_density.md |
 
-Some decks run outside CI, from bench/crossings.toml, a configuration with the crossing corners of the specification's ranges and no locked rows: bench/startup.sp (start-up of each self-biased block from a supply ramp), bench/drift.sp (Iq over -40 to 105 C with the code calibrated at 27 C held) and the calibration cases with a 50 ns supply ramp, IBIAS 20% low and high, and IREF 10% low and high. Run one of them with `signoff sim bench/crossings.toml BENCH --corner CORNER`. `make crossings` runs them all and doc/crossings.md records what was run.
+Some decks run outside CI, from bench/crossings.toml, a configuration with the crossing corners of the specification's ranges and no locked rows: bench/startup.sp (start-up of each self-biased block from a supply ramp), bench/drift.sp (Iq over -40 to 105 C with the code calibrated at 27 C held), the calibration cases with a 50 ns supply ramp, IBIAS 20% low and high, and IREF 10% low and high, and bench/pa_output_op.sp (the DC currents of pa_output, run at ff_hot, which the configuration copies from the sign-off corners). Run one of them with `signoff sim bench/crossings.toml BENCH --corner CORNER`. `make crossings` runs all of them but pa_output_op, and doc/crossings.md records what was run.
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
@@ -239,7 +240,7 @@ The worst setup paths are the code outputs against their 20 ns budget. The worst
 | tools/, tests/ | the measurement code (FFT over whole carrier periods, P1dB interpolation, peak readings), the summaries of the crossing and mismatch runs, and their tests |
 | signoff/ | tiara.toml (with the planted faults in the stability network, in the comparator's reference resistor and in cal_sar), the copied tiara.limits.toml, pa_driver.toml and pa_output.toml (each drawn core on its own: DRC, LVS and its row, and pa_output's layout fault), and pending, the list of everything that is not built or not met yet |
 | model/ | the real-number model (tiara_model.sv), its testbench, and the model bench with its block decks |
-| doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, notes/ with one note for each design failure met, pa_driver.png and pa_output.png (made by `make layout-pictures` from the GDS) |
+| doc/ | design_review.rst, crossings.md and mismatch.md with the records of the longer runs, current_density.md with the DC current and capacity of every path of the drawn cores, notes/ with one note for each design failure met, pa_driver.png and pa_output.png (made by `make layout-pictures` from the GDS) |
 
 ## Open items
 

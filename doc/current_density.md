@@ -1,0 +1,77 @@
+# Current density of the drawn cores
+
+Every wire, via array and resistor of a drawn core that carries DC is sized to the kit's electromigration limits at 105 C, from the SG13G2 Process Specification (Rev. 1.2), section Maximum Current Densities:
+
+| Layer or device | Limit at 105 C |
+|---|---|
+| Metal1 | 1 mA/um (0.36 mA for a width up to 0.36 um) |
+| Metal2 to Metal5 | 2 mA/um |
+| TopMetal1 | 15 mA/um |
+| TopMetal2 | 16 mA/um |
+| Contact | 0.3 mA each |
+| Via1 to Via4 | 0.4 mA each |
+| TopVia1 | 1.4 mA each |
+| TopVia2 | 10 mA each |
+| rppd | 1.2 mA/um of width |
+| rhigh | 0.6 mA/um of width |
+| rsil | its contacts (0.3 mA each) |
+
+A contact bar, as the kit's resistor PCells and its fixed npn13G2 cell draw them, is counted as the contacts of minimum size and space (0.16 um at a 0.34 um pitch) that fit in its length. A metal's capacity is its limit times the width across the current. The currents are those of the extracted cores at ff_hot (fast transistors and passives, 3.6 V, 105 C) at the calibrated code, where they are highest. The layout scripts carry the current and width of each high-current wire in a comment beside it.
+
+## pa_output
+
+The currents come from `signoff sim bench/crossings.toml pa_output_op --corner ff_hot` on commit 0bf40bc, with pa_output and pa_driver extracted (capacitance only) and bias_dac and sense_comparator as schematics. The trim search ends at code 28, Iq is 9.96 mA and the eight collector currents are equal (1.225 mA). Each unit row holds for every one of the eight units, and a cell is one of the two npn13G2 cells of a unit.
+
+| Path | Wire, via array or device | Current at ff_hot (mA) | Capacity (mA) |
+|---|---|---|---|
+| Common-emitter collector, each cell | collector contact bar of the npn13G2 cell, 1.65 um (5 contacts) | 0.61 | 1.5 |
+| Common-emitter collector, each cell | 3 Via1 on the collector strip | 0.61 | 1.2 |
+| Common-emitter collector to cascode emitter, each cell | Metal2, 1.85 um | 0.61 | 3.7 |
+| Common-emitter emitter, each cell | 8 Via1 of the npn13G2 cell | 0.61 | 3.2 |
+| Emitters of a unit joined | Metal2 bar, 1.56 um | 0.61 | 3.1 |
+| Emitter to emitter resistor, each unit | Metal2, 2 um | 1.23 | 4.0 |
+| Emitter to emitter resistor, each unit | 8 Via1 | 1.23 | 3.2 |
+| Emitter resistor XRE, each unit | rsil 2 um wide, contact bar 1.86 um (6 contacts) | 1.23 | 1.8 |
+| Emitter resistor to the ground tree, each unit | Metal1, 1.96 um | 1.23 | 1.96 |
+| Cascode collector, each cell | collector contact bar of the npn13G2 cell, 1.65 um (5 contacts) | 0.62 | 1.5 |
+| Cascode collector, each cell | 3 Via1 on the collector strip | 0.62 | 1.2 |
+| Cascode collector, each cell | 20 Via2, 20 Via3, 20 Via4 | 0.62 | 8.0 |
+| Cascode collector, each cell | 2 TopVia1 | 0.62 | 2.8 |
+| Cascode collector, each cell | 1 TopVia2 | 0.62 | 10 |
+| OUT bar | TopMetal1, 2.4 um | 9.96 | 36 |
+| OUT bar to the OUT pin | TopMetal2, 6 um | 9.96 | 96 |
+| Cascode bases (outward, avalanche) | VCASC line, Metal1, 1.19 um | 0.16 | 1.19 |
+| Ground tree, pair of units, each half | Metal1 10 um and Metal2 10 um | 1.23 | 30 |
+| Ground tree, pair to pair of pairs | 168 Via2 | 2.45 | 67 |
+| Ground tree, pair of pairs, each half | Metal3 10 um and Metal4 20 um | 2.45 | 60 |
+| Ground tree, pair of pairs to the top level | 168 Via4, 44 TopVia1 | 4.91 | 62 |
+| Ground tree, top level, each half | TopMetal1, 20 um | 4.91 | 300 |
+| Ground tree root | 10 TopVia2 | 9.81 | 100 |
+| Trunk, root to the VSS pin | TopMetal2, 20 um | 9.81 | 320 |
+| VSS pin | TopMetal2, 10 um | 13.25 | 160 |
+| VSS pin, from the pull-down and divider | Metal1, 10 um, then 441 Via1 to Via4, 121 TopVia1, 25 TopVia2 | 3.44 | 10 |
+| Follower collector, each of 4 cells | collector contact bar of the npn13G2 cell, 1.65 um (5 contacts) | 0.75 | 1.5 |
+| Follower collector, each of 4 cells | 3 Via1, then Metal2 1.85 um | 0.75 | 1.2 |
+| Follower collector bar | Metal2 and Metal3, 3 um each, 312 Via2 | 3.28 | 12 |
+| Follower collector to the VCC bar | Metal2 and Metal3, 2.8 um each, 330 Via2 | 3.28 | 11.3 |
+| VCC bar to the VCC pin | Metal3, 4 um | 3.28 | 8.0 |
+| Follower emitter, each of 4 cells | 8 Via1 of the npn13G2 cell | 0.75 | 3.2 |
+| Follower emitter bar | Metal2, 3.77 um | 3.00 | 7.5 |
+| Follower emitter to the VCASC plate | 120 Via2, 120 Via3, 120 Via4 | 3.00 | 48 |
+| VCASC plate to the pull-down | Metal5, 7.5 um | 3.16 | 15 |
+| Pull-down top | 30 Via1, 30 Via2, 30 Via3, 30 Via4 | 3.16 | 12 |
+| Pull-down XRPD | rppd 5 um wide | 3.16 | 6.0 |
+| Pull-down XRPD contacts | contact bar 4.86 um (14 contacts) at each end | 3.16 | 4.2 |
+| Pull-down to the VSS pin | Metal1, 4.96 um | 3.16 | 4.96 |
+| Divider top resistor XRD1 (divider and follower base) | rppd 1 um wide | 0.28 | 1.2 |
+| Divider top resistor to VCC | Metal1 0.87 um, 4 Via1, then Metal3 1 um | 0.28 | 0.87 |
+| Divider diodes XQD1, XQD2 | collector contact bar of the npn13G2 cell, 1.65 um (5 contacts) | 0.27 | 1.5 |
+| Divider upper diode XQD1 emitter to XRD2 | 2 Via1 | 0.27 | 0.8 |
+| Divider lower resistor XRD2 | rppd 1 um wide | 0.27 | 1.2 |
+| Divider wiring | Metal1, at least 0.96 um | 0.27 | 0.96 |
+| Divider return, XQD2 emitter to the bias ground | Metal2, 1.85 um | 0.27 | 3.7 |
+| Bias ground bar to the VSS pin | Metal1 and Metal2, 8 um each | 0.27 | 24 |
+| VBIAS bus | Metal3, 1.5 um | 0.012 | 3.0 |
+| Ballast resistor XRB, each unit | rppd 1 um wide | 0.0015 | 1.2 |
+
+Every row is within its capacity. The closest are the pull-down's contact bars (75%), the emitter resistors' contact bars (68%), the pull-down's Metal1 to the pin (64%) and the emitter resistors' Metal1 to the tree (63%). The bias currents do not enter the ground tree: the pull-down lands on the VSS pin, and the divider returns along its own bar to the right of the pin.
