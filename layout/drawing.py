@@ -1,5 +1,6 @@
 # Layers and drawing primitives of the RF cores
 
+import math
 import os
 import sys
 
@@ -25,12 +26,15 @@ VIA = {
 }
 PIN = {name: (layer, 2) for name, (layer, _) in METAL.items()}
 TEXT = {name: (layer, 25) for name, (layer, _) in METAL.items()}
+ACTIVE = (1, 0)
 POLY = (5, 0)
 CONTACT = (6, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 # no-fill blockage of the active and metal fill, one for each layer that the chip's filler writes
 NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+# metal fill blockage of every metal, which the kit's metal filler honours
+NO_METAL_FILL = (160, 0)
 
 GRID = 0.005
 
@@ -113,6 +117,37 @@ def no_fill():
     outline = top.dbbox()
     for layer in NO_FILL:
         top.shapes(layout.layer(*layer)).insert(outline)
+
+
+def block_fill(largest=400.0):
+    """Keep the chip's fill off the whole core with blockages that the kit's deck and Magic's extraction accept.
+
+    Metal fill is blocked by NoMetFiller alone, because Magic reads a Metal or TopMetal nofill layer as an
+    obstruction that hides most of the wiring capacitance from the extraction. GatPoly:nofill goes in tiles of at
+    most 'largest' um a side, one grid step apart, because the kit's deck refuses a larger one (GFil.i).
+    Activ:nofill leaves a hole over every placed device with Activ or poly, because Magic reads it into the plane
+    of poly and the HBT layers and then extracts none of them; no fill fits in those holes anyway.
+    """
+    outline = top.bbox()
+    columns = math.ceil(outline.width() * layout.dbu / largest)
+    rows = math.ceil(outline.height() * layout.dbu / largest)
+    gap = round(GRID / layout.dbu)
+    tiles = pya.Region()
+    for column in range(columns):
+        for row in range(rows):
+            x1 = outline.left + column * outline.width() // columns
+            x2 = outline.left + (column + 1) * outline.width() // columns
+            y1 = outline.bottom + row * outline.height() // rows
+            y2 = outline.bottom + (row + 1) * outline.height() // rows
+            tiles.insert(pya.Box(x1, y1, x2 - (gap if column < columns - 1 else 0),
+                                 y2 - (gap if row < rows - 1 else 0)))
+    devices = pya.Region()
+    for instance in top.each_inst():
+        if any(not instance.cell.bbox(layout.layer(*layer)).empty() for layer in (ACTIVE, POLY)):
+            devices.insert(instance.bbox())
+    top.shapes(layout.layer(*NO_FILL[0])).insert(tiles - devices)
+    top.shapes(layout.layer(*NO_FILL[1])).insert(tiles)
+    top.shapes(layout.layer(*NO_METAL_FILL)).insert(outline)
 
 
 def write(path):
