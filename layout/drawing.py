@@ -29,8 +29,14 @@ POLY = (5, 0)
 CONTACT = (6, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
-# no-fill blockage of the active and metal fill, one for each layer that the chip's filler writes
-NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+# Fill blockages: NoMetFiller, which the kit's metal fillers honour on every metal, and Activ and GatPoly no-fill.
+# Magic reads the per-layer no-fill purposes as obstructions that shield capacitance and break the devices
+# under them, so the metals use NoMetFiller alone.
+NO_FILL = [(160, 0), (1, 23), (5, 23)]
+# Activ, GatPoly, Cont and TRANS, which the Activ and GatPoly blockages keep 1.1 um off, as the kit's fillers do
+DEVICE_LAYERS = [(1, 0), (5, 0), (6, 0), (26, 0)]
+DEVICE_CLEARANCE = 1.1
+POLY_RESISTOR = (128, 0)
 
 GRID = 0.005
 
@@ -110,9 +116,18 @@ def fixed_npn():
 
 def no_fill():
     """Cover the whole core with the fill blockages, so that no fill adds capacitance that the extraction never saw."""
-    outline = top.dbbox()
+    outline = pya.Region(top.bbox())
+
+    # Keep the Activ and GatPoly blockages off the devices and the poly resistor bodies, because Magic reads
+    # them as obstructions that replace the devices under them
+    devices = pya.Region()
+    for layer in DEVICE_LAYERS:
+        devices += pya.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    cleared = outline - devices.sized(round(DEVICE_CLEARANCE / layout.dbu))
+    cleared -= pya.Region(top.begin_shapes_rec(layout.layer(*POLY_RESISTOR)))
+
     for layer in NO_FILL:
-        top.shapes(layout.layer(*layer)).insert(outline)
+        top.shapes(layout.layer(*layer)).insert(outline if layer == NO_FILL[0] else cleared)
 
 
 def write(path):
