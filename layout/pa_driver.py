@@ -4,8 +4,8 @@ import sys
 
 import pya
 
-from drawing import (CONTACT, NWELL, POLY, THICK_OXIDE, begin, box, fixed_npn, label, layout, pcell, place,
-                     snap, stack, via_array, write)
+from drawing import (CONTACT, NWELL, POLY, THICK_OXIDE, VIA, begin, box, fixed_npn, label, layout, no_fill, pcell,
+                     place, snap, stack, via_array, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_driver.gds"
 
@@ -26,7 +26,7 @@ SIZE = {
     "XMP0": dict(w=2, l=1, ng=1),
     "XMP1": dict(w=1297.2, l=1, ng=47),
     "XCPB": dict(w=26, l=26),
-    "XRDMP": dict(w=2, l=56),
+    "XRDMP": dict(w=9, l=6.66),
 }
 HBT_CELLS = 4
 
@@ -45,6 +45,17 @@ def resistor(kind, name, x, y):
     left, right = x + 0.02, x + size["w"] - 0.02
     return {"bottom": (left, y - far, right, y - near),
             "top": (left, y + size["l"] + near, right, y + size["l"] + far)}
+
+
+def vias(x1, y1, x2, y2):
+    """Count the vias of each level inside a rectangle, for the progress report."""
+    area = pya.Region(pya.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+    counts = []
+    for lower, (layer, _, _, _) in VIA.items():
+        inside = pya.Region(top.shapes(layout.layer(*layer))) & area
+        if not inside.is_empty():
+            counts.append(f"{inside.count()} above {lower}")
+    return ", ".join(counts)
 
 
 def mim(name, x, y):
@@ -89,10 +100,10 @@ Y_RE2 = 10.0
 OUT_BAR = (128.5, 134.5)
 Y_FEEDBACK = 24.0
 TOP_OF_LOAD = 133.0
-TOP_OF_DAMP = 126.0
+X_DAMP, Y_DAMP = 180.0, 110.0
 X_MP, Y_MP = 196.0, 140.0
 FINGER_WIDTH = SIZE["XMP1"]["w"] / SIZE["XMP1"]["ng"]
-DRAIN_BAR = (Y_MP + FINGER_WIDTH + 0.4, Y_MP + FINGER_WIDTH + 1.6)
+DRAIN_BAR = (Y_MP + FINGER_WIDTH + 0.4, Y_MP + FINGER_WIDTH + 3.0)
 VCC_BAR = (Y_MP + FINGER_WIDTH + 4.0, Y_MP + FINGER_WIDTH + 9.0)
 LEFT = 0.0
 Q_RIGHT = X_Q + (HBT_CELLS - 1) * Q_PITCH
@@ -100,10 +111,24 @@ Q_MIDDLE = (X_Q + Q_RIGHT) / 2
 SPINE = (X_Q - 2.0, Q_RIGHT + 1.9)
 
 # Common-emitter HBT, Nx = 4 as four parallel fixed cells
+# Each collector strip is widened upward to hold two rows of Via1.
 for index in range(HBT_CELLS):
     x = X_Q + index * Q_PITCH
     place(npn, x, Y_Q)
-    via_array("M1", x - 0.8, Y_Q + 1.01, x + 0.8, Y_Q + 1.25, inset_y=0.02)
+    box("M1", x - 0.925, Y_Q + 1.01, x + 0.925, Y_Q + 1.8)  # 1.55 mA, 1.85 um Metal1 and 8 Via1
+    collector_vias = via_array("M1", x - 0.925, Y_Q + 1.01, x + 0.925, Y_Q + 1.8, inset_x=0.03, inset_y=0.02)
+print(f"pa_driver: {collector_vias} Via1 on each collector")
+
+# Substrate ties above and right of the HBT row, down to the VSS bar on Metal2
+tie_top = (X_Q - 3.0, Y_Q + 4.3, Q_RIGHT + 2.9, Y_Q + 5.3)
+tie_right = (Q_RIGHT + 3.9, Y_Q - 4.0, Q_RIGHT + 4.9, tie_top[3])
+for x1, y1, x2, y2 in (tie_top, tie_right):
+    place(pcell("ptap1", w=snap(x2 - x1), l=snap(y2 - y1)), x1, y1)
+box("M1", tie_top[2] - 0.2, tie_top[1] + 0.08, tie_right[0] + 0.2, tie_top[3] - 0.08)
+for x, y in ((tie_top[0] - 1.4, tie_top[1]), (tie_right[0], tie_right[1])):
+    box("M1", x, y + 0.08, tie_top[0] + 0.5 if x < tie_top[0] else x + 1.0, y + 0.92)
+    via_array("M1", x, y + 0.08, x + 1.0, y + 0.92, inset_x=0.02, inset_y=0.02)
+    box("M2", x, VSS_BAR[1] - 1.0, x + 1.0, y + 0.92)
 
 # Base line along the cells, out to the input side
 box("M1", 70.5, BASE_LINE[0], Q_RIGHT + 0.975, BASE_LINE[1])
@@ -116,18 +141,18 @@ x_re2 = Q_MIDDLE - SIZE["XRE2"]["w"] / 2
 stable = resistor("rppd", "XRE", x_re, y_re)
 falling = resistor("rhigh", "XRE2", x_re2, Y_RE2)
 emitter_pad = (stable["top"][0], stable["top"][1], stable["top"][2], stable["top"][3] + 0.7)
-box("M1", *emitter_pad)
+box("M1", *emitter_pad)  # 6.2 mA, 24.2 um Metal1
 via_array("M1", *emitter_pad)
-box("M2", X_Q - 0.925, stable["top"][1], Q_RIGHT + 0.925, Y_Q + 0.77)
+box("M2", X_Q - 0.925, stable["top"][1], Q_RIGHT + 0.925, Y_Q + 0.77)  # 6.2 mA, 25 um Metal2
 label("M2", "emit", Q_MIDDLE, Y_Q - 3.0)
-box("M1", stable["bottom"][0], falling["top"][1], stable["bottom"][2], stable["bottom"][3])
+box("M1", stable["bottom"][0], falling["top"][1], stable["bottom"][2], stable["bottom"][3])  # 6.2 mA, 24.2 um Metal1
 label("M1", "emit_mid", Q_MIDDLE, (falling["top"][3] + stable["bottom"][1]) / 2)
-box("M1", falling["bottom"][0], VSS_BAR[1] - 0.5, falling["bottom"][2], falling["bottom"][3])
+box("M1", falling["bottom"][0], VSS_BAR[1] - 0.5, falling["bottom"][2], falling["bottom"][3])  # 6.2 mA, 63 um Metal1
 
 # Collectors join and rise to the OUT spine
-box("M2", X_Q - 0.925, Y_Q + 1.025, Q_RIGHT + 0.925, Y_Q + 6.0)
-stack("M2", "TM2", X_Q - 0.925, Y_Q + 2.5, Q_RIGHT + 0.925, Y_Q + 6.0)
-box("TM2", SPINE[0], Y_Q + 2.5, SPINE[1], OUT_BAR[1])
+box("M2", X_Q - 0.925, Y_Q + 1.025, Q_RIGHT + 0.925, Y_Q + 6.0)  # 6.2 mA, 25 um Metal2
+stack("M2", "TM2", X_Q - 0.925, Y_Q + 2.5, Q_RIGHT + 0.925, Y_Q + 6.0)  # 6.2 mA, 25 um Metal2 to TopMetal2
+box("TM2", SPINE[0], Y_Q + 2.5, SPINE[1], OUT_BAR[1])  # 6.2 mA, 27 um TopMetal2
 
 # Input MIM at the RFIN pin, base stopper to the base line
 cin = mim("XCIN", 8.0, 22.0)
@@ -187,16 +212,21 @@ label("TM2", "load", cl[0] + 10.0, cl[1] + 8.0)
 box("M5", cl[0] + 19.0, VSS_BAR[0] + 2.0, cl[0] + 29.0, cl[1])
 stack("M2", "M5", cl[0] + 19.0, VSS_BAR[0] + 2.0, cl[0] + 29.0, VSS_BAR[1] - 2.0)
 
-# Damping resistor from the spine up to the current source drains
-damping = resistor("rsil", "XRDMP", 188.0, TOP_OF_DAMP - SIZE["XRDMP"]["l"])
-pad = end_pad(damping["bottom"], "TM2", -1)
-box("TM2", SPINE[1], pad[1], pad[2], pad[3])
-pad = (damping["top"][0], damping["top"][1], damping["top"][2], damping["top"][3] + 1.2)
-box("M1", *pad)
-via_array("M1", *pad)
-box("M2", pad[0], pad[1], pad[2], DRAIN_BAR[1])
-box("M2", pad[0], DRAIN_BAR[0], X_MP + 1.0, DRAIN_BAR[1])
-label("M2", "damp", pad[0] + 1.0, pad[1] + 3.0)
+# Damping resistor beside the spine, drains' current in at the top and out to the spine at the bottom
+# Its contact bars limit the current (0.3 mA for each contact pitch), so the body is 9 um wide.
+damping = resistor("rppd", "XRDMP", X_DAMP, Y_DAMP)
+pad = end_pad(damping["bottom"], "TM2", -1, length=3.0)  # 6.2 mA, 8.96 um Metal1 to TopMetal2
+print(f"pa_driver: XRDMP to OUT, vias {vias(*pad)}")
+box("TM2", SPINE[1] - 0.5, pad[1], pad[2], pad[3])  # 6.2 mA, 3 um TopMetal2
+pad = end_pad(damping["top"], "M3", +1, length=3.0)  # 6.2 mA, 8.96 um Metal1 to Metal3
+print(f"pa_driver: XRDMP to damp, vias {vias(*pad)}")
+
+# Riser from the damping resistor to the drain bar
+riser = (damping["top"][0] + 2.0, damping["top"][2] - 2.0)
+for metal in ("M2", "M3"):
+    box(metal, riser[0], pad[1], riser[1], DRAIN_BAR[1])  # 6.2 mA, 4.96 um Metal2 and Metal3
+via_array("M2", riser[0], pad[3], riser[1], DRAIN_BAR[0] - 0.3)
+label("M2", "damp", sum(riser) / 2, pad[3] + 3.0)
 
 
 def pmos_row(name, x0, y0, drain_via=True):
@@ -218,16 +248,22 @@ def pmos_row(name, x0, y0, drain_via=True):
     for strip in range(fingers + 1):
         x = x0 + 0.07 + strip * FINGER_PITCH
         if strip % 2 == 0:
-            box("M1", x, y0 + height, x + 0.16, VCC_BAR[0] + 0.5)
+            box("M1", x, y0 + height, x + 0.16, VCC_BAR[0] + 0.5)  # 0.26 mA in XMP1, 0.16 um Metal1
         elif drain_via:
-            box("M1", x - 0.065, y0 + height, x + 0.225, DRAIN_BAR[1])
+            box("M1", x - 0.065, y0 + height, x + 0.225, DRAIN_BAR[1])  # 0.26 mA, 0.29 um Metal1 and 5 Via1
             via_array("M1", x - 0.065, y0 + height + 0.5, x + 0.225, DRAIN_BAR[1], inset_x=0.05)
     return length
 
 
 # Current source, one row under the VCC bar
 mirror_length = pmos_row("XMP1", X_MP, Y_MP)
-box("M2", X_MP, DRAIN_BAR[0], X_MP + mirror_length, DRAIN_BAR[1])
+
+# Drain bar out to the riser
+for metal in ("M2", "M3"):
+    box(metal, riser[0], DRAIN_BAR[0], X_MP + mirror_length, DRAIN_BAR[1])  # 6.2 mA, 2.6 um Metal2 and Metal3
+via_array("M2", riser[0], DRAIN_BAR[0], X_MP + mirror_length, DRAIN_BAR[1])
+
+# Diode of the 10 uA leg beside the mirror
 x_diode = snap(X_MP + mirror_length + 2.0)
 pmos_row("XMP0", x_diode, Y_MP, drain_via=False)
 box("M1", x_diode + 1.45, Y_MP - 0.79, x_diode + 1.61, Y_MP)
@@ -246,7 +282,17 @@ while x < well_right - 1.0:
 x = X_MP
 while x < x_diode - 1.0:
     place(n_tap, x, Y_MP - 3.6)
+    via_array("M1", x + 0.08, Y_MP - 3.57, x + 0.92, Y_MP - 2.63, inset_x=0.02, inset_y=0.02)
+    last_tap = x
     x += 10.0
+
+# Wire the lower taps to the VCC bar, on Metal4 across the drain bar
+strap = (Y_MP - 3.57, Y_MP - 2.63)
+box("M2", X_MP, strap[0], last_tap + 1.0, strap[1])
+for x in (X_MP, last_tap):
+    stack("M2", "M4", x, strap[0], x + 1.0, strap[1])
+    box("M4", x, strap[0], x + 1.0, VCC_BAR[1])
+    via_array("M3", x, VCC_BAR[0], x + 1.0, VCC_BAR[1])
 
 # PBIAS line under the gates, out to its pin above the VCC bar, and its MIM to VCC
 x_pbias = snap(x_diode + 4.2)
@@ -262,13 +308,13 @@ RIGHT = snap(cpb[2] + 2.0)
 
 # VCC bar
 for metal in ("M1", "M2", "M3"):
-    box(metal, LEFT, VCC_BAR[0], RIGHT, VCC_BAR[1])
+    box(metal, LEFT, VCC_BAR[0], RIGHT, VCC_BAR[1])  # 6.2 mA, 5 um Metal1 to Metal3
 via_array("M1", LEFT, VCC_BAR[0], RIGHT, VCC_BAR[1])
 via_array("M2", LEFT, VCC_BAR[0], RIGHT, VCC_BAR[1])
 label("M3", "VCC", LEFT + 1.0, sum(VCC_BAR) / 2, port=True)
 
 # VSS bar with substrate taps
-box("M1", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
+box("M1", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])  # 6.2 mA, 8 um Metal1 and Metal2
 box("M2", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
 via_array("M1", LEFT, VSS_BAR[0], RIGHT, VSS_BAR[1])
 p_tap = pcell("ptap1", w=1, l=1)
@@ -278,4 +324,5 @@ while x < RIGHT - 2.0:
     x += 20.0
 label("M2", "VSS", Q_MIDDLE, sum(VSS_BAR) / 2, port=True)
 
+no_fill()
 write(OUTPUT)

@@ -33,6 +33,8 @@ XCD OUT VSS cap_cmim w=16u l=16u            ; 0.4 pF roll-off above the band
 XMP0 PBIAS PBIAS VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode of the 10 uA leg
 XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=1297.2u l=1u ng=47 ad=246.47p as=246.47p pd=1315.06u ps=1315.06u ; 648 times the diode, 6.1 mA
 XCPB PBIAS VCC cap_cmim w=26u l=26u         ; 1 pF, holds the gate against the drain swing
-XRDMP OUT damp VSS rsil w=2u l=56u          ; 200 ohm, isolates the source's capacitance in the band
+* XRDMP carries the whole collector current. An rsil wide enough for its contacts put 0.18 pF of body on OUT,
+* so it is rppd, whose contact bars carry 6.2 mA at 9 um and whose body is 60 um2.
+XRDMP OUT damp VSS rppd w=9u l=6.66u         ; 200 ohm, isolates the source's capacitance in the band
 
 .ends pa_driver
