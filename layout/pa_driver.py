@@ -17,7 +17,7 @@ SIZE = {
     "XCSI": dict(w=20, l=20),
     "XRE": dict(w=24.2, l=0.6),
     "XRE2": dict(w=63.1, l=0.96),
-    "XRB": dict(w=1, l=26),
+    "XRB": dict(w=1, l=21.4),
     "XRF": dict(w=2, l=106),
     "XCF": dict(w=60, l=60),
     "XRL": dict(w=2, l=113),

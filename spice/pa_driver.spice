@@ -14,7 +14,7 @@ XQ1 OUT base emit VSS npn13G2 Nx=4          ; 6.1 mA from the current source, ik
 * The rhigh part falls with temperature while the output stage's rsil emitter resistors rise, so the chain gain stays flat.
 XRE emit emit_mid VSS rppd w=24.2u l=0.6u   ; 9.3 ohm of the 32.5 ohm degeneration, stable part
 XRE2 emit_mid VSS VSS rhigh w=63.1u l=0.96u ; 23.2 ohm, rhigh for its -2300 ppm/K, at the shortest length its PCell draws
-XRB OUT base VSS rppd w=1u l=26u            ; 6.8 kohm collector-feedback bias, Vce near Vbe + 0.1 V
+XRB OUT base VSS rppd w=1u l=21.4u          ; 5.6 kohm collector-feedback bias, Vce near Vbe + 0.1 V
 
 * Shunt feedback
 XRF OUT fb VSS rsil w=2u l=106u             ; 375 ohm, sets the input resistance and the driver gain
