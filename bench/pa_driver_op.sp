@@ -57,7 +57,7 @@ echo "xrdmp_drop_v = $&xrdmp_drop_v"
 echo "xrdmp_ohm = $&xrdmp_ohm"
 echo "vce_v = $&vce_v"
 
-* Check the reading against the supply
+* Fail a reading far from the design currents
 if collector_ma < 3 | collector_ma > 9 | pbias_ma < 0.005 | pbias_ma > 0.02
   echo "error: driver currents far from their 6 mA and 10 uA"
   set failed = 1

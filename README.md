@@ -134,6 +134,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
 | drift (crossings only) | bench/drift.sp | Iq against its 10 mA target from -40 to 105 C, with the code of a DC trim search at 27 C held |
+| pa_driver_op (crossings only) | bench/pa_driver_op.sp | DC current of every path of pa_driver at the calibrated code, for doc/current_density.md (run it at ff_hot) |
 | tone_1ps (gain check only) | bench/tone_1ps.sp, post tools/tone.py | gain of the calibration tone at the DC trim search's code, at the calibration bench's 0.5 ns step cap and at a 1 ps step |
 | calibration_ramp_fast, calibration_ibias_low, calibration_ibias_high, calibration_iref_low, calibration_iref_high (crossings only) | bench/calibration_*.sp | the calibration bench with the supplies ramped in 50 ns, IBIAS 20% low or high, or IREF 10% low or high |
 
