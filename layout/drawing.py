@@ -26,15 +26,20 @@ VIA = {
 }
 PIN = {name: (layer, 2) for name, (layer, _) in METAL.items()}
 TEXT = {name: (layer, 25) for name, (layer, _) in METAL.items()}
-ACTIVE = (1, 0)
 POLY = (5, 0)
 CONTACT = (6, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
-# no-fill blockage of the active and metal fill, one for each layer that the chip's filler writes
-NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
-# metal fill blockage of every metal, which the kit's metal filler honours
-NO_METAL_FILL = (160, 0)
+# Fill blockages: NoMetFiller, which the kit's metal fillers honour on every metal, and Activ and GatPoly no-fill.
+# Magic reads the per-layer no-fill purposes as obstructions that shield capacitance and break the devices
+# under them, so the metals use NoMetFiller alone.
+NO_FILL = [(160, 0), (1, 23), (5, 23)]
+# Activ, GatPoly, Cont and TRANS, which the Activ and GatPoly blockages keep 1.1 um off, as the kit's fillers do
+DEVICE_LAYERS = [(1, 0), (5, 0), (6, 0), (26, 0)]
+DEVICE_CLEARANCE = 1.1
+POLY_RESISTOR = (128, 0)
+# largest side of an Activ or GatPoly blockage that the kit's deck accepts (GFil.i)
+LARGEST_BLOCKAGE = 400.0
 
 GRID = 0.005
 
@@ -114,40 +119,33 @@ def fixed_npn():
 
 def no_fill():
     """Cover the whole core with the fill blockages, so that no fill adds capacitance that the extraction never saw."""
-    outline = top.dbbox()
-    for layer in NO_FILL:
-        top.shapes(layout.layer(*layer)).insert(outline)
+    outline = pya.Region(top.bbox())
 
+    # Keep the Activ and GatPoly blockages off the devices and the poly resistor bodies, because Magic reads
+    # them as obstructions that replace the devices under them
+    devices = pya.Region()
+    for layer in DEVICE_LAYERS:
+        devices += pya.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    cleared = outline - devices.sized(round(DEVICE_CLEARANCE / layout.dbu))
+    cleared -= pya.Region(top.begin_shapes_rec(layout.layer(*POLY_RESISTOR)))
 
-def block_fill(largest=400.0):
-    """Keep the chip's fill off the whole core with blockages that the kit's deck and Magic's extraction accept.
-
-    Metal fill is blocked by NoMetFiller alone, because Magic reads a Metal or TopMetal nofill layer as an
-    obstruction that hides most of the wiring capacitance from the extraction. GatPoly:nofill goes in tiles of at
-    most 'largest' um a side, one grid step apart, because the kit's deck refuses a larger one (GFil.i).
-    Activ:nofill leaves a hole over every placed device with Activ or poly, because Magic reads it into the plane
-    of poly and the HBT layers and then extracts none of them; no fill fits in those holes anyway.
-    """
-    outline = top.bbox()
-    columns = math.ceil(outline.width() * layout.dbu / largest)
-    rows = math.ceil(outline.height() * layout.dbu / largest)
+    # Cut the Activ and GatPoly blockages into tiles a grid step apart, none larger than the deck accepts
+    box_all = top.bbox()
+    columns = math.ceil(box_all.width() * layout.dbu / LARGEST_BLOCKAGE)
+    rows = math.ceil(box_all.height() * layout.dbu / LARGEST_BLOCKAGE)
     gap = round(GRID / layout.dbu)
     tiles = pya.Region()
     for column in range(columns):
         for row in range(rows):
-            x1 = outline.left + column * outline.width() // columns
-            x2 = outline.left + (column + 1) * outline.width() // columns
-            y1 = outline.bottom + row * outline.height() // rows
-            y2 = outline.bottom + (row + 1) * outline.height() // rows
+            x1 = box_all.left + column * box_all.width() // columns
+            x2 = box_all.left + (column + 1) * box_all.width() // columns
+            y1 = box_all.bottom + row * box_all.height() // rows
+            y2 = box_all.bottom + (row + 1) * box_all.height() // rows
             tiles.insert(pya.Box(x1, y1, x2 - (gap if column < columns - 1 else 0),
                                  y2 - (gap if row < rows - 1 else 0)))
-    devices = pya.Region()
-    for instance in top.each_inst():
-        if any(not instance.cell.bbox(layout.layer(*layer)).empty() for layer in (ACTIVE, POLY)):
-            devices.insert(instance.bbox())
-    top.shapes(layout.layer(*NO_FILL[0])).insert(tiles - devices)
-    top.shapes(layout.layer(*NO_FILL[1])).insert(tiles)
-    top.shapes(layout.layer(*NO_METAL_FILL)).insert(outline)
+
+    for layer in NO_FILL:
+        top.shapes(layout.layer(*layer)).insert(outline if layer == NO_FILL[0] else cleared & tiles)
 
 
 def write(path):

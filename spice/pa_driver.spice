@@ -14,7 +14,7 @@ XQ1 OUT base emit VSS npn13G2 Nx=4          ; 6.1 mA from the current source, ik
 * The rhigh part falls with temperature while the output stage's rsil emitter resistors rise, so the chain gain stays flat.
 XRE emit emit_mid VSS rppd w=24.2u l=0.6u   ; 9.3 ohm of the 32.5 ohm degeneration, stable part
 XRE2 emit_mid VSS VSS rhigh w=63.1u l=0.96u ; 23.2 ohm, rhigh for its -2300 ppm/K, at the shortest length its PCell draws
-XRB OUT base VSS rppd w=1u l=26u            ; 6.8 kohm collector-feedback bias, Vce near Vbe + 0.1 V
+XRB OUT base VSS rppd w=1u l=21.4u          ; 5.6 kohm collector-feedback bias, Vce near Vbe + 0.1 V
 
 * Shunt feedback
 XRF OUT fb VSS rsil w=2u l=106u             ; 375 ohm, sets the input resistance and the driver gain
@@ -33,6 +33,8 @@ XCD OUT VSS cap_cmim w=16u l=16u            ; 0.4 pF roll-off above the band
 XMP0 PBIAS PBIAS VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode of the 10 uA leg
 XMP1 damp PBIAS VCC VCC sg13_hv_pmos w=1297.2u l=1u ng=47 ad=246.47p as=246.47p pd=1315.06u ps=1315.06u ; 648 times the diode, 6.1 mA
 XCPB PBIAS VCC cap_cmim w=26u l=26u         ; 1 pF, holds the gate against the drain swing
-XRDMP OUT damp VSS rsil w=2u l=56u          ; 200 ohm, isolates the source's capacitance in the band
+* XRDMP carries the whole collector current. An rsil wide enough for its contacts put 0.18 pF of body on OUT,
+* so it is rppd, whose contact bars carry 6.2 mA at 9 um and whose body is 60 um2.
+XRDMP OUT damp VSS rppd w=9u l=6.66u         ; 200 ohm, isolates the source's capacitance in the band
 
 .ends pa_driver
