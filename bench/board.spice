@@ -4,7 +4,7 @@
 .param lgnd = 0.3n
 
 .subckt board RFSRC RFIN RFOUT RFLOAD VCC VCCPA VSS VDD_LOGIC IBIAS IREF ramp=0 tramp=0.5u iref=100u ibias=10u probe=0
-+ lin=6.1n cin=0.5p lchoke=10n cout=0.74p lout=3.7n lgnd=0.3n
++ lin=6.5n cin=0.4p lchoke=10n cout=0.74p lout=3.7n lgnd=0.3n
 
 * Ground return
 * The probe source is 0 V and carries AC only with probe=1, so other benches are unchanged.

@@ -27,7 +27,7 @@ def strip_vias(x, y1, y2):
 
 
 # Devices, each created once
-emitter_resistor = pcell("rsil", w=2, l=17.2)
+emitter_resistor = pcell("rppd", w=8, l=2.2)
 ballast_resistor = pcell("rppd", w=1, l=7.5)
 coupling_cap = pcell("cmim", w=26, l=26)
 cascode_bypass = pcell("cmim", w=117, l=27.3)
@@ -75,11 +75,12 @@ for unit in range(UNITS):
 
     # Emitters join and return through the emitter resistor to the ground tree
     box("M2", xa - 0.925, Y_CE - 0.77, xb + 0.925, Y_CE + 0.785)
-    place(emitter_resistor, x0 + 2.85, 55.0)
-    box("M1", x0 + 2.87, 72.27, x0 + 4.83, 73.0)
+    place(emitter_resistor, x0 - 0.15, 55.0)
+    box("M1", x0 - 0.13, 57.33, x0 + 7.83, 57.63)
+    box("M1", x0 + 2.87, 57.33, x0 + 4.83, 73.0)  # 1.2 mA, 1.96 um Metal1
     via_array("M1", x0 + 2.87, 72.27, x0 + 4.83, 73.0, inset_y=0.03)  # 1.2 mA, 8 Via1
     box("M2", x0 + 2.85, 72.27, x0 + 4.85, Y_CE + 0.785)  # 1.2 mA, 2 um Metal2
-    box("M1", x0 + 2.87, GROUND[1] - 0.5, x0 + 4.83, 54.93)  # 1.2 mA, 1.96 um Metal1
+    box("M1", x0 - 0.13, GROUND[1] - 0.5, x0 + 7.83, 54.87)  # 1.2 mA, 7.96 um Metal1
     label("M2", f"e{n}", x0 + 3.85, 74.0)
 
     # Bases, ballast resistor from VBIAS and coupling MIM

@@ -41,9 +41,9 @@ XMSHALF shalfsw halfon VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=1.2p as=1.2p pd=
 XMHALFINVP halfon EN VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u ; the kit's inverter sizes, ample for one switch gate
 XMHALFINVN halfon EN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u                 ; thin oxide, so it switches at 1.08 V and -40 C
 
-* base cell, 51 units, puts code 32 at the target at tt
-XMBASE sum ngate sbase VSS sg13_hv_nmos w=102u l=10u ng=51 ad=61.2p as=61.2p pd=205.2u ps=205.2u
-XMSBASE sbase VDD_LOGIC VSS VSS sg13_hv_nmos w=102u l=0.5u ng=51 ad=61.2p as=61.2p pd=205.2u ps=205.2u
+* base cell, 47 units, puts code 32 at the target at tt
+XMBASE sum ngate sbase VSS sg13_hv_nmos w=94u l=10u ng=47 ad=56.4p as=56.4p pd=189.2u ps=189.2u
+XMSBASE sbase VDD_LOGIC VSS VSS sg13_hv_nmos w=94u l=0.5u ng=47 ad=56.4p as=56.4p pd=189.2u ps=189.2u
 
 * driver bias leg, 8 units, sinks 10 uA from the driver's PMOS mirror
 * A larger leg loads the gate line and slows Iq's settling after a code step at hot corners.
@@ -66,13 +66,13 @@ XRB4 b3 b4 VSS rppd w=1u l=7.5u
 XRB5 b4 b5 VSS rppd w=1u l=7.5u
 XRB6 b5 b6 VSS rppd w=1u l=7.5u
 XRB7 b6 bref VSS rppd w=1u l=7.5u
-XRE1 eref e1 VSS rsil w=2u l=17.2u
-XRE2 e1 e2 VSS rsil w=2u l=17.2u
-XRE3 e2 e3 VSS rsil w=2u l=17.2u
-XRE4 e3 e4 VSS rsil w=2u l=17.2u
-XRE5 e4 e5 VSS rsil w=2u l=17.2u
-XRE6 e5 e6 VSS rsil w=2u l=17.2u
-XRE7 e6 VSS VSS rsil w=2u l=17.2u
+XRE1 eref e1 VSS rppd w=8u l=2.2u
+XRE2 e1 e2 VSS rppd w=8u l=2.2u
+XRE3 e2 e3 VSS rppd w=8u l=2.2u
+XRE4 e3 e4 VSS rppd w=8u l=2.2u
+XRE5 e4 e5 VSS rppd w=8u l=2.2u
+XRE6 e5 e6 VSS rppd w=8u l=2.2u
+XRE7 e6 VSS VSS rppd w=8u l=2.2u
 
 * follower and pull-down
 XQFOLLOW VCC ref VBIAS VSS npn13G2 Nx=1

@@ -5,35 +5,35 @@
 * Common-emitter cells, 1.25 mA each at target
 * Each cell has its own emitter, ballast and coupling parts, and the bias reference copies them.
 XQ1 c1 b1 e1 VSS npn13G2 Nx=2               ; ikf 4.5 mA
-XRE1 e1 VSS VSS rsil w=2u l=17.2u          ; 64 ohm, 3 Vt of degeneration at 1.25 mA
+XRE1 e1 VSS VSS rppd w=8u l=2.2u           ; 80 ohm, rppd for its flat temperature coefficient, 3.8 Vt at 1.25 mA
 XRB1 VBIAS b1 VSS rppd w=1u l=7.5u         ; 2 kohm ballast, 2 ns bias time constant with the MIM
 XCI1 IN b1 cap_cmim w=26u l=26u            ; 1 pF coupling
 XQ2 c2 b2 e2 VSS npn13G2 Nx=2
-XRE2 e2 VSS VSS rsil w=2u l=17.2u
+XRE2 e2 VSS VSS rppd w=8u l=2.2u
 XRB2 VBIAS b2 VSS rppd w=1u l=7.5u
 XCI2 IN b2 cap_cmim w=26u l=26u
 XQ3 c3 b3 e3 VSS npn13G2 Nx=2
-XRE3 e3 VSS VSS rsil w=2u l=17.2u
+XRE3 e3 VSS VSS rppd w=8u l=2.2u
 XRB3 VBIAS b3 VSS rppd w=1u l=7.5u
 XCI3 IN b3 cap_cmim w=26u l=26u
 XQ4 c4 b4 e4 VSS npn13G2 Nx=2
-XRE4 e4 VSS VSS rsil w=2u l=17.2u
+XRE4 e4 VSS VSS rppd w=8u l=2.2u
 XRB4 VBIAS b4 VSS rppd w=1u l=7.5u
 XCI4 IN b4 cap_cmim w=26u l=26u
 XQ5 c5 b5 e5 VSS npn13G2 Nx=2
-XRE5 e5 VSS VSS rsil w=2u l=17.2u
+XRE5 e5 VSS VSS rppd w=8u l=2.2u
 XRB5 VBIAS b5 VSS rppd w=1u l=7.5u
 XCI5 IN b5 cap_cmim w=26u l=26u
 XQ6 c6 b6 e6 VSS npn13G2 Nx=2
-XRE6 e6 VSS VSS rsil w=2u l=17.2u
+XRE6 e6 VSS VSS rppd w=8u l=2.2u
 XRB6 VBIAS b6 VSS rppd w=1u l=7.5u
 XCI6 IN b6 cap_cmim w=26u l=26u
 XQ7 c7 b7 e7 VSS npn13G2 Nx=2
-XRE7 e7 VSS VSS rsil w=2u l=17.2u
+XRE7 e7 VSS VSS rppd w=8u l=2.2u
 XRB7 VBIAS b7 VSS rppd w=1u l=7.5u
 XCI7 IN b7 cap_cmim w=26u l=26u
 XQ8 c8 b8 e8 VSS npn13G2 Nx=2
-XRE8 e8 VSS VSS rsil w=2u l=17.2u
+XRE8 e8 VSS VSS rppd w=8u l=2.2u
 XRB8 VBIAS b8 VSS rppd w=1u l=7.5u
 XCI8 IN b8 cap_cmim w=26u l=26u
 
