@@ -14,13 +14,12 @@ SIZE = {
     "XCIN": dict(w=60, l=60),
     "XRS": dict(w=2, l=10.2),
     "XRSI": dict(w=4, l=10.2),
-    "XCSI": dict(w=20, l=20),
-    "XRE": dict(w=24.2, l=0.6),
-    "XRE2": dict(w=63.1, l=0.96),
+    "XCSI": dict(w=15, l=15),
+    "XRE": dict(w=24.2, l=3.27),
     "XRB": dict(w=1, l=21.4),
-    "XRF": dict(w=2, l=106),
+    "XRF": dict(w=2, l=130),
     "XCF": dict(w=60, l=60),
-    "XRL": dict(w=2, l=113),
+    "XRL": dict(w=2, l=3.35),
     "XCL": dict(w=50, l=50),
     "XCD": dict(w=16, l=16),
     "XMP0": dict(w=2, l=1, ng=1),
@@ -96,10 +95,10 @@ npn = fixed_npn()
 VSS_BAR = (0.0, 8.0)
 X_Q, Y_Q, Q_PITCH = 152.0, 18.5, 7.7
 BASE_LINE = (Y_Q - 2.2, Y_Q - 1.01)
-Y_RE2 = 10.0
+RE_TOP = 13.78
 OUT_BAR = (128.5, 134.5)
 Y_FEEDBACK = 24.0
-TOP_OF_LOAD = 133.0
+TOP_OF_LOAD = 124.0
 X_DAMP, Y_DAMP = 180.0, 110.0
 X_MP, Y_MP = 196.0, 140.0
 FINGER_WIDTH = SIZE["XMP1"]["w"] / SIZE["XMP1"]["ng"]
@@ -135,19 +134,14 @@ box("M1", 70.5, BASE_LINE[0], Q_RIGHT + 0.975, BASE_LINE[1])
 label("M1", "base", 90.0, sum(BASE_LINE) / 2)
 
 # Degeneration straight down from the emitters to the VSS bar
-y_re = snap(Y_RE2 + SIZE["XRE2"]["l"] + 2.22)
 x_re = Q_MIDDLE - SIZE["XRE"]["w"] / 2
-x_re2 = Q_MIDDLE - SIZE["XRE2"]["w"] / 2
-stable = resistor("rppd", "XRE", x_re, y_re)
-falling = resistor("rhigh", "XRE2", x_re2, Y_RE2)
-emitter_pad = (stable["top"][0], stable["top"][1], stable["top"][2], stable["top"][3] + 0.7)
+degeneration = resistor("rppd", "XRE", x_re, snap(RE_TOP - SIZE["XRE"]["l"]))
+emitter_pad = (degeneration["top"][0], degeneration["top"][1], degeneration["top"][2], degeneration["top"][3] + 0.7)
 box("M1", *emitter_pad)  # 6.2 mA, 24.2 um Metal1
 via_array("M1", *emitter_pad)
-box("M2", X_Q - 0.925, stable["top"][1], Q_RIGHT + 0.925, Y_Q + 0.77)  # 6.2 mA, 25 um Metal2
+box("M2", X_Q - 0.925, degeneration["top"][1], Q_RIGHT + 0.925, Y_Q + 0.77)  # 6.2 mA, 25 um Metal2
 label("M2", "emit", Q_MIDDLE, Y_Q - 3.0)
-box("M1", stable["bottom"][0], falling["top"][1], stable["bottom"][2], stable["bottom"][3])  # 6.2 mA, 24.2 um Metal1
-label("M1", "emit_mid", Q_MIDDLE, (falling["top"][3] + stable["bottom"][1]) / 2)
-box("M1", falling["bottom"][0], VSS_BAR[1] - 0.5, falling["bottom"][2], falling["bottom"][3])  # 6.2 mA, 63 um Metal1
+box("M1", degeneration["bottom"][0], VSS_BAR[1] - 0.5, degeneration["bottom"][2], degeneration["bottom"][3])  # 6.2 mA, 24.2 um Metal1
 
 # Collectors join and rise to the OUT spine
 box("M2", X_Q - 0.925, Y_Q + 1.025, Q_RIGHT + 0.925, Y_Q + 6.0)  # 6.2 mA, 25 um Metal2
@@ -183,7 +177,8 @@ feedback = resistor("rsil", "XRF", 141.0, Y_FEEDBACK)
 pad = end_pad(feedback["bottom"], "TM2", -1)
 top_plate(cf, cf[2] - 20.0, pad[1], pad[2], cf[1] + 8.0)
 label("TM2", "fb", cf[2] - 10.0, cf[1] + 4.0)
-end_pad(feedback["top"], "TM2", +1)
+pad = end_pad(feedback["top"], "TM2", +1)
+box("TM2", pad[0], OUT_BAR[0], pad[2], pad[3])
 
 # Collector-feedback bias resistor from the base line to the spine
 bias = resistor("rppd", "XRB", 146.0, 19.5)
@@ -203,11 +198,13 @@ box("M5", cd[2] - 0.5, VSS_BAR[0] + 2.0, cd[2] + 3.0, cd[1] + 1.0)
 stack("M2", "M5", cd[2] - 0.5, VSS_BAR[0] + 2.0, cd[2] + 3.0, VSS_BAR[1] - 2.0)
 
 # Load resistor hangs from the OUT bar, its MIM returns to the VSS bar
-load = resistor("rsil", "XRL", 210.0, TOP_OF_LOAD - SIZE["XRL"]["l"])
-end_pad(load["top"], "TM2", +1)
+load = resistor("rppd", "XRL", 210.0, TOP_OF_LOAD - SIZE["XRL"]["l"])
+pad = end_pad(load["top"], "TM2", +1)
+box("TM2", pad[0], pad[1], pad[2], OUT_BAR[1])
 pad = end_pad(load["bottom"], "TM2", -1)
 cl = mim("XCL", 216.0, 14.0)
-top_plate(cl, pad[0], min(pad[1], cl[1] + 1.0), cl[0] + 20.0, cl[1] + 16.0)
+top_plate(cl, pad[0], cl[1] + 1.0, cl[0] + 20.0, cl[1] + 16.0)
+box("TM2", pad[0], cl[1] + 1.0, pad[2], pad[3])
 label("TM2", "load", cl[0] + 10.0, cl[1] + 8.0)
 box("M5", cl[0] + 19.0, VSS_BAR[0] + 2.0, cl[0] + 29.0, cl[1])
 stack("M2", "M5", cl[0] + 19.0, VSS_BAR[0] + 2.0, cl[0] + 29.0, VSS_BAR[1] - 2.0)

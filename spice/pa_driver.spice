@@ -7,22 +7,21 @@ XCIN RFIN input cap_cmim w=60u l=60u        ; 5.4 pF DC block, 12 ohm at 2.4 GHz
 XRS input base VSS rsil w=2u l=10.2u        ; 40 ohm base stopper against negative input resistance near 10 GHz
 * Return the input snubber to VCC, because VSS carries the ground-return bounce and a snubber there exposes RFIN to it.
 XRSI RFIN isnub VSS rsil w=4u l=10.2u       ; 20 ohm, loss above 5 GHz for the stability factor
-XCSI isnub VCC cap_cmim w=20u l=20u         ; 0.6 pF, -j110 ohm at 2.4 GHz
+XCSI isnub VCC cap_cmim w=15u l=15u         ; 0.34 pF, the MIM corner moved S21 by 0.26 dB for each 10% at 0.6 pF
 
 * Common-emitter stage
 XQ1 OUT base emit VSS npn13G2 Nx=4          ; 6.1 mA from the current source, ikf 9 mA
-* The rhigh part falls with temperature while the output stage's rsil emitter resistors rise, so the chain gain stays flat.
-XRE emit emit_mid VSS rppd w=24.2u l=0.6u   ; 9.3 ohm of the 32.5 ohm degeneration, stable part
-XRE2 emit_mid VSS VSS rhigh w=63.1u l=0.96u ; 23.2 ohm, rhigh for its -2300 ppm/K, at the shortest length its PCell draws
+* Degeneration, the AC load and the output stage's emitter resistors are all rppd, so the chain gain follows neither
+* the resistor corner nor temperature. The degeneration also sets the ground-return loop, which grows as it shrinks.
+XRE emit VSS VSS rppd w=24.2u l=3.27u       ; 38 ohm
 XRB OUT base VSS rppd w=1u l=21.4u          ; 5.6 kohm collector-feedback bias, Vce near Vbe + 0.1 V
 
 * Shunt feedback
-XRF OUT fb VSS rsil w=2u l=106u             ; 375 ohm, sets the input resistance and the driver gain
+XRF OUT fb VSS rsil w=2u l=130u             ; 455 ohm, sets the input resistance and the driver gain; its corner lowers the fast gain
 XCF fb base cap_cmim w=60u l=60u            ; 5.4 pF DC block
 
 * Interstage load
-* The AC load is rsil so that the driver gain rises with the output stage's rsil emitter resistors and cancels their spread.
-XRL OUT load VSS rsil w=2u l=113u           ; 400 ohm, the driver load now that the source is high impedance
+XRL OUT load VSS rppd w=2u l=3.35u          ; 468 ohm, the driver load now that the source is high impedance
 XCL load VSS cap_cmim w=50u l=50u           ; 3.75 pF DC block
 XCD OUT VSS cap_cmim w=16u l=16u            ; 0.4 pF roll-off above the band
 
