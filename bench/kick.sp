@@ -26,6 +26,8 @@ set failed = 0
 .include bench/trim_search.inc
 
 * Ring down after the kick
+* Tighten gmin from its default 1e-12, because at ff_hot and 105 C the first step of the transient failed to converge.
+option gmin=1e-15
 tran 1p 6n 0 1p
 let early = -1
 let late = -1
