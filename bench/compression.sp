@@ -16,14 +16,19 @@ xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lg
 Bdrive emf 0 V = v(env)*sin(2*pi*f0*time)
 Rsource emf rfsrc 50
 
-* Load at the board port: 50 ohm, or a 3:1 mismatch with load = 1 to 4
-* The reactance of the two complex loads is exact at f0 only, as an antenna's would be near its band.
+* Load at the board port: 50 ohm, a 3:1 mismatch with load = 1 to 4 (16.7, 150, 30 + j40, 30 - j40 ohm), or the
+* inductive phase at 2:1 and 2.5:1 with load = 5 and 6 (40 + j30, 34.5 + j36.2 ohm)
+* The reactance of the complex loads is exact at f0 only, as an antenna's would be near its band.
 .param load = 0
-Rload rfload load_x {load == 1 ? 16.67 : load == 2 ? 150 : load >= 3 ? 30 : 50}
+Rload rfload load_x {load == 1 ? 16.67 : load == 2 ? 150 : load == 3 ? 30 : load == 4 ? 30 : load == 5 ? 40 : load == 6 ? 34.48 : 50}
 .if (load == 3)
 Lload load_x 0 {40/(6.2831853*f0)}
 .elseif (load == 4)
 Cload load_x 0 {1/(6.2831853*f0*40)}
+.elseif (load == 5)
+Lload load_x 0 {30/(6.2831853*f0)}
+.elseif (load == 6)
+Lload load_x 0 {36.21/(6.2831853*f0)}
 .else
 Vload load_x 0 DC 0
 .endif

@@ -249,3 +249,117 @@ the fault.
      - Every comparator device has its reason on its line, instances are upper
        case and inner nets lower case, and the unused check deck was removed.
      - comparator_offset and comparator_hold at tt, unchanged.
+
+Margins beyond the nominal board and rules that the sign-off does not check
+----------------------------------------------------------------------------
+
+A review of the signed-off design ran the extracted cores with a larger ground
+return and a mismatched load, and read the drawn cores against the kit's
+current limits and tap rules, which the sign-off does not check. The failing
+cases below are those runs and readings, made on commit a949fa0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 22 21
+
+   * - #
+     - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M-1
+     - Little tolerance of the ground return
+     - major
+     - With 0.4 nH in place of 0.3 nH, mu fell to 0.79 at ff, -40 C, 3.6 V
+       (S21 23.1 dB), and to 0.59 with 0.45 nH. S21 ran from 16.1 to 21.9 dB
+       over the sign-off points, and the fast corner's excess gain is what the
+       ground return turns into instability.
+     - Every resistor that sets the gain is rppd, the output stage's emitter
+       resistors are 80 ohm, the driver's degeneration 38 ohm and its feedback
+       455 ohm, the input snubber 0.34 pF and the board's input match 6.5 nH
+       and 0.4 pF (doc/notes/ground_return_margin.md).
+     - The project rows mu_ground_margin and ground_loop_margin (0.45 nH) and
+       s21_floor (16 dB) at every corner and temperature, and the record of
+       ``make ground-margin`` in doc/ground_margin.md.
+   * - M-2
+     - The bias loops shown only by a step response
+     - major
+     - The settling step from code 16 to 32 overshot by 28 to 31% and crossed
+       its final value twice, which a loop at 30 degrees of phase margin
+       would also do while passing the settling row.
+     - A loop-gain bench (tools/loopgain.py) breaks each bias loop inside the
+       cells' netlists. The overshoot is the DAC cells' switching charge
+       (doc/notes/settling_overshoot.md), and every loop has at least 45
+       degrees.
+     - The project rows bias_loop_phase_margin and bias_loop_gain_margin at
+       every corner and temperature, at codes 0 and 63.
+   * - M-3
+     - A 3:1 load overstresses the cascode
+     - major
+     - Into 30 + j40 ohm at the board port the cascode's Vcb reached 4.3 to
+       4.8 V at the matched-load P1dB drive at 3.6 V, against 3.5 V.
+     - None drawn. A clamp of two collector-base junctions to VCC holds 3.5 V
+       only at 80 emitter units each, and its capacitance takes mu below 1
+       with 0.45 nH (doc/notes/load_mismatch_clamp.md). The datasheet states
+       the load VSWR that keeps 3.5 V.
+     - The record of ``make load-mismatch`` in doc/load_mismatch.md, and an
+       open item on signoff/pending.
+   * - M-4
+     - pa_driver's collector path over the kit's current limits
+     - major
+     - 6.2 mA ran on a 1.2 um Metal2 drain bar (5.2 mA/um), through 12 Via1
+       and 2 TopVia1 of XRDMP's pads, a 2 um rsil, and 3 Via1 on each HBT
+       collector (1.55 mA each).
+     - Every DC path is sized for its current at ff_hot, XRDMP is a 9 um rppd
+       of the same 200 ohm, and XRB is 5.6 kohm to hold the driver's Vce
+       (doc/notes/driver_damping_resistor.md).
+     - doc/current_density.md, from ``signoff sim bench/crossings.toml
+       pa_driver_op --corner ff_hot``. Not run in CI.
+   * - M-5
+     - pa_output's follower and pull-down over the limits
+     - major
+     - The follower's 2.9 mA ran on Metal1 of 1.19 to 1.5 um, and XRPD, a
+       2 um rppd, carried 3.16 mA.
+     - The follower's collector runs on Metal2 and Metal3, and XRPD is a 5 um
+       rppd of the same resistance.
+     - doc/current_density.md, from ``signoff sim bench/crossings.toml
+       pa_output_op --corner ff_hot``. Not run in CI.
+   * - M-6
+     - Well taps joined only through the well
+     - major
+     - Half of pa_driver's PMOS well taps were Metal1 islands 33 um from the
+       wired row. DRC and LVS passed because the well joins them.
+     - Every tap is wired to VCC in metal.
+     - The layout script. A metal-only connectivity trace of the GDS found
+       every tap on VCC once. Neither DRC nor LVS checks it.
+   * - M-7
+     - No substrate taps beside the HBT rows, and no fill blockage
+     - major
+     - The nearest substrate taps were 25 to 63 um from the HBTs, and the
+       chip's fill could add capacitance that the extraction never saw.
+     - Substrate taps tied to VSS along every HBT row, and NoMetFiller with
+       Activ and GatPoly no-fill over both cores, off the devices
+       (doc/notes/fill_blockage_extraction.md).
+     - DRC and LVS of both cores. The extracted capacitance was compared with
+       and without the blockage once.
+   * - M-8
+     - Unequal ground returns in pa_output
+     - major
+     - The eight emitter returns landed 13 to 107 um from the VSS pin along
+       one bar, with 3.4 mA of bias current under units 5 to 8. With the bar's
+       resistance the collector currents spread by 3.2% at ff_hot.
+     - A balanced ground tree from Metal1 to TopMetal1, the pin beside the
+       bias block, and the bias currents on their own return.
+     - One resistive extraction: 0.052% of spread
+       (doc/notes/output_ground_return.md). Not run in CI, which extracts
+       capacitance only.
+   * - M-9
+     - Repeated drawing code and one odd case convention
+     - minor
+     - The two layout scripts held the same 55 lines of layers and
+       primitives, and bias_dac named its instances in lower case.
+     - layout/drawing.py holds the layers and primitives for both scripts,
+       and bias_dac follows the convention of the other schematics.
+     - ``make layout`` wrote the same GDS before and after the move (XOR of
+       both cores). Every bench names bias_dac's nets.

@@ -10,7 +10,8 @@ import compression
 import spectrum
 import wrdata
 
-LOADS = {0: "50 ohm", 1: "16.7 ohm", 2: "150 ohm", 3: "30 + j40 ohm", 4: "30 - j40 ohm"}
+LOADS = {0: "50 ohm", 1: "16.7 ohm", 2: "150 ohm", 3: "30 + j40 ohm", 4: "30 - j40 ohm",
+         5: "40 + j30 ohm (2:1)", 6: "34.5 + j36.2 ohm (2.5:1)"}
 VCB_LIMIT = 3.5
 VCE_LIMIT = 1.5
 
@@ -81,7 +82,7 @@ def main(argv=None):
     try:
         loads = [int(load) for load in args.loads.split(",")]
         if any(load not in LOADS or load == 0 for load in loads):
-            raise RecordError(f"loads must be among 1 to 4, not {args.loads}")
+            raise RecordError(f"loads must be among 1 to 6, not {args.loads}")
         for corner in [corner for corner in args.corners.split(",") if corner]:
             print(f"reading {corner}")
             try:
@@ -111,7 +112,8 @@ def main(argv=None):
         "# Load mismatch",
         "",
         "A driver's load is a filter or a switch whose impedance moves with the antenna. This record replaces the "
-        "board's 50 ohm load by a 3:1 mismatch at four phases, behind the board's output match, at 3.6 V. Each "
+        "board's 50 ohm load by a 3:1 mismatch at four phases, and by the inductive phase at 2:1 and 2.5:1, behind "
+        "the board's output match, at 3.6 V. Each "
         "corner is driven at its own matched-load P1dB drive, read from the 50 ohm run of the same corner, and the "
         "peaks are read over the whole held step at that drive. pa_driver and pa_output are extracted "
         "(capacitance only), bias_dac and sense_comparator are schematics.",

@@ -20,7 +20,7 @@ A contact bar, as the kit's resistor PCells and its fixed npn13G2 cell draw them
 
 ## pa_driver
 
-The collector current enters at the VCC pin, runs along the VCC bar into XMP1, through XRDMP to the collector spine, into the four HBT cells, and leaves through the degeneration (XRE and XRE2) to the VSS bar. The extraction renumbers the resistors and the PMOS fingers, so bench/pa_driver_op.sp reads the HBT's own currents and the DAC's PBIAS sink and takes the rest by KCL: the MIMs at OUT and at the base carry no DC, so XRB carries the base current and XRDMP the sum of the collector and base currents. At ff_hot and -40 C the collector current is 6.07 mA, so 105 C is the worst temperature. The fullest paths are the collector strip of each HBT cell (84%), the XRDMP contact bars (80%) and the XMP1 finger strips (73%).
+The collector current enters at the VCC pin, runs along the VCC bar into XMP1, through XRDMP to the collector spine, into the four HBT cells, and leaves through the degeneration XRE to the VSS bar. The currents come from `signoff sim bench/crossings.toml pa_driver_op --corner ff_hot` on commit 699806c, with both cores extracted (capacitance only), where the trim search ends at code 31 and the collector draws 6.20 mA. The extraction renumbers the resistors and the PMOS fingers, so bench/pa_driver_op.sp reads the HBT's own currents and the DAC's PBIAS sink and takes the rest by KCL: the MIMs at OUT and at the base carry no DC, so XRB carries the base current and XRDMP the sum of the collector and base currents. At ff_hot and -40 C the collector current is 6.07 mA, so 105 C is the worst temperature. The fullest paths are the collector strip of each HBT cell (84%), the XRDMP contact bars (80%) and the XMP1 finger strips (73%).
 
 | Path | Wire, via array or device | Current at ff_hot (mA) | Capacity (mA) |
 |---|---|---|---|
@@ -47,10 +47,7 @@ The collector current enters at the VCC pin, runs along the VCC bar into XMP1, t
 | Emitter bar down to XRE | 100 Via1, 24.2 um of Metal1 | 6.21 | 24.2 |
 | XRE contact bars (each end) | 24.06 um bar, 71 contacts | 6.21 | 21.3 |
 | XRE body | rppd, 24.2 um wide | 6.21 | 29.0 |
-| XRE to XRE2 | Metal1, 24.2 um | 6.21 | 24.2 |
-| XRE2 contact bars (each end) | 62.96 um bar, 185 contacts | 6.21 | 55.5 |
-| XRE2 body | rhigh, 63.1 um wide | 6.21 | 37.9 |
-| XRE2 to the VSS bar | Metal1, 63 um | 6.21 | 63 |
+| XRE to the VSS bar | Metal1, 24.2 um | 6.21 | 24.2 |
 | VSS bar to the VSS pin | 8 um of Metal1 and Metal2 | 6.21 | 24 |
 | XRB, OUT to base | rppd, 1 um wide, 0.86 um bars of 3 contacts | 0.0099 | 0.9 |
 | Base line to the HBT cells | Metal1, 1.19 um | 0.0099 | 1.19 |
@@ -58,7 +55,7 @@ The collector current enters at the VCC pin, runs along the VCC bar into XMP1, t
 
 ## pa_output
 
-The currents come from `signoff sim bench/crossings.toml pa_output_op --corner ff_hot` on commit 0bf40bc, with pa_output and pa_driver extracted (capacitance only) and bias_dac and sense_comparator as schematics. The trim search ends at code 28, Iq is 9.96 mA and the eight collector currents are equal (1.225 mA). Each unit row holds for every one of the eight units, and a cell is one of the two npn13G2 cells of a unit.
+The currents come from `signoff sim bench/crossings.toml pa_output_op --corner ff_hot` on commit 699806c, with pa_output and pa_driver extracted (capacitance only) and bias_dac and sense_comparator as schematics. The trim search ends at code 31, Iq is 9.96 mA and the eight collector currents are equal (1.224 mA). Each unit row holds for every one of the eight units, and a cell is one of the two npn13G2 cells of a unit.
 
 | Path | Wire, via array or device | Current at ff_hot (mA) | Capacity (mA) |
 |---|---|---|---|
@@ -69,8 +66,10 @@ The currents come from `signoff sim bench/crossings.toml pa_output_op --corner f
 | Emitters of a unit joined | Metal2 bar, 1.56 um | 0.61 | 3.1 |
 | Emitter to emitter resistor, each unit | Metal2, 2 um | 1.23 | 4.0 |
 | Emitter to emitter resistor, each unit | 8 Via1 | 1.23 | 3.2 |
-| Emitter resistor XRE, each unit | rsil 2 um wide, contact bar 1.86 um (6 contacts) | 1.23 | 1.8 |
-| Emitter resistor to the ground tree, each unit | Metal1, 1.96 um | 1.23 | 1.96 |
+| Emitter resistor XRE, each unit | rppd 8 um wide | 1.23 | 9.6 |
+| Emitter resistor XRE contacts, each unit | contact bar 7.86 um (23 contacts) at each end | 1.23 | 6.9 |
+| Emitter resistor up to the emitter strap, each unit | Metal1, 1.96 um | 1.23 | 1.96 |
+| Emitter resistor to the ground tree, each unit | Metal1, 7.96 um | 1.23 | 7.96 |
 | Cascode collector, each cell | collector contact bar of the npn13G2 cell, 1.65 um (5 contacts) | 0.62 | 1.5 |
 | Cascode collector, each cell | 3 Via1 on the collector strip | 0.62 | 1.2 |
 | Cascode collector, each cell | 20 Via2, 20 Via3, 20 Via4 | 0.62 | 8.0 |
@@ -112,4 +111,4 @@ The currents come from `signoff sim bench/crossings.toml pa_output_op --corner f
 | VBIAS bus | Metal3, 1.5 um | 0.012 | 3.0 |
 | Ballast resistor XRB, each unit | rppd 1 um wide | 0.0015 | 1.2 |
 
-Every row is within its capacity. The closest are the pull-down's contact bars (75%), the emitter resistors' contact bars (68%), the pull-down's Metal1 to the pin (64%) and the emitter resistors' Metal1 to the tree (63%). The bias currents do not enter the ground tree: the pull-down lands on the VSS pin, and the divider returns along its own bar to the right of the pin.
+Every row is within its capacity. The closest are the pull-down's contact bars (75%), the pull-down's Metal1 to the pin (64%) and each emitter resistor's Metal1 up to its emitter strap (63%). The bias currents do not enter the ground tree: the pull-down lands on the VSS pin, and the divider returns along its own bar to the right of the pin.
