@@ -110,8 +110,8 @@ def missing(points, corners, temps, inductances):
     return gaps
 
 
-def number(value, digits=3):
-    return "failed run" if value is None else f"{value:.{digits}f}"
+def number(value, digits=3, form="f"):
+    return "failed run" if value is None else f"{value:.{digits}{form}}"
 
 
 def write_record(path, points, corners, temps, inductances, aim, commit, command):
@@ -140,7 +140,7 @@ def write_record(path, points, corners, temps, inductances, aim, commit, command
             figures = points.get((corner, temp, aim), {})
             lines.append(
                 f"| {corner} | {temp:g} | {'none' if best is None else f'{best:g}'} | {number(figures.get('mu'), 4)} "
-                f"| {number(figures.get('ground_loop'))} | {number(figures.get('kick_decay'), 4)} "
+                f"| {number(figures.get('ground_loop'))} | {number(figures.get('kick_decay'), 1, 'e')} "
                 f"| {number(figures.get('s21'), 2)} |")
     least = None if None in bests else min(bests)
     lines += ["", f"The least tolerated ground return over every point is {'none' if least is None else f'{least:g} nH'}.", ""]
@@ -155,7 +155,7 @@ def write_record(path, points, corners, temps, inductances, aim, commit, command
             for inductance in sorted(inductances):
                 figures = points.get((corner, temp, inductance), {})
                 cells.append(f"{number(figures.get('mu'))} / {number(figures.get('ground_loop'), 2)} / "
-                             f"{number(figures.get('kick_decay'), 2)}")
+                             f"{number(figures.get('kick_decay'), 1, 'e')}")
             lines.append(f"| {corner} | {temp:g} | " + " | ".join(cells) + " |")
 
     # Gain spread at the nominal and aimed ground return
