@@ -2,7 +2,7 @@
 
 Tiara-bias is a 2.4 GHz power-amplifier driver for a low-power radio transceiver on IHP SG13G2. A common-emitter npn13G2 driver with RC shunt feedback, biased by a current mirrored from IBIAS, drives a cascoded output stage whose eight emitter-degenerated cells deliver at least 5 dBm at 1 dB compression into 50 ohm. At power-up a 6-bit successive-approximation search trims the output stage's quiescent current to 10 mA: a latched comparator compares the drop of Iq across a 12 ohm supply-side resistor with the drop of a 100 uA reference across a matched 1.2 kohm resistor, and the search steps a current DAC that feeds the HBT bias mirror. The IP works from 3.0 to 3.6 V and from -40 to 105 C.
 
-Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 nH between that pin and the board ground. The output current returns through that inductance, so the chain's gain is set by degeneration and feedback and held below 20 dB, and the stability of the ground-return loop is measured at every corner and at the highest DAC code.
+Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 nH between that pin and the board ground. The output current returns through that inductance, so the chain's gain is set by degeneration and feedback in rppd resistors, whose corner and temperature drift are small, and moves by 3.4 dB over the corners and temperatures. The stability of the ground-return loop is measured at every corner, at the highest DAC code and with 1.5 times the nominal ground return.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 | Block | File | Function |
 |---|---|---|
 | pa_driver | spice/pa_driver.spice, layout/pa_driver.py | npn13G2 common-emitter stage with emitter degeneration and RC shunt feedback, its 6.1 mA set by a PMOS mirror of IBIAS and its Vce by collector-to-base feedback, input DC block. Drawn and extracted (capacitance only) |
-| pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 64 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
+| pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 80 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
 | bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell that is off while EN is high and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS, and a 10 uA leg that feeds the driver's PMOS mirror (PBIAS) |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |
 | cal_sar | rtl/cal_sar.sv | 7-cycle binary search from code 32, FAULT when the search ends at code 0 or 63 |
@@ -108,13 +108,15 @@ The longer records run outside CI, and each is one command:
 | `make mismatch` | the calibration bench at tt over 200 fixed-seed mismatch samples, and the comparator offset bench over 20 samples at tt, ss_cold and ff_hot | doc/mismatch.md, from tools/mismatch.py |
 | `make model-records` | the model bench at tt and -40, 27 and 105 C (MODEL_TEMPS), then the model with each run's parameters: its AM-AM curve, and its calibration from 8 to 12 uA of IBIAS | doc/model.md, from tools/model_records.py |
 | `make gain-1ps-check` | the calibration bench at tt, and bench/tone_1ps.sp, which plays the same tone at the calibrated code at the calibration bench's step cap and at a 1 ps step | doc/gain_1ps_check.md, from tools/gain_check.py, which fails if the gains differ by more than 0.2 dB |
+| `make ground-margin` | sparam, groundloop and kick at the three corners and -40, 27 and 105 C, with the ground return swept from 0.3 to 0.6 nH in 0.05 nH steps (MARGIN_LGND) | doc/ground_margin.md, from tools/ground_margin.py: the largest ground return at which mu >= 1, the ground-loop return ratio < 1 and the kick decays, at each point. It fails on a failed run, not on the rows that the sweep misses past the tolerated ground return |
+| `make load-mismatch` | the stepped drive of the compression deck at 3.6 V and the three corners into 50 ohm, a 3:1 load at four phases and the inductive phase at 2:1 and 2.5:1 (bench/margins.toml, bench compression_load) | doc/load_mismatch.md, from tools/load_mismatch.py: the cascode's Vcb and the Vce peaks at each corner's matched-load P1dB drive |
 | `make datasheet-plots RUN="..."` | nothing: it reads the run folders of the last whole signoff run in build/signoff/tiara/spec | the datasheet plots doc/datasheet_*.png, from tools/datasheet_plots.py, each naming RUN in its footer |
 
 The simulation targets take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit 728fc33, `make crossings JOBS=3` took 27 minutes and `make mismatch JOBS=5` 51 minutes, each beside the model work on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
 
 ## Testbenches
 
-Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3 nH ground return, low-pass input and output matches with Q = 30 inductors, the choke from VCCPA with 1 nF on VCCPA, supply sources with 0.1 ohm and decoupling, and IBIAS and IREF with 300 Mohm and 1 pF beside them.
+Every bench instantiates tiara_bias with the board of bench/board.spice: the ground return (0.3 nH, the parameter `lgnd`, so that `--at lgnd=0.45n` runs a bench with 0.45 nH), low-pass input (6.5 nH, 0.4 pF) and output matches with Q = 30 inductors, the choke from VCCPA with 1 nF on VCCPA, supply sources with 0.1 ohm and decoupling, and IBIAS and IREF with 300 Mohm and 1 pF beside them.
 
 | Bench | Deck | Figures |
 |---|---|---|
@@ -135,6 +137,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the 0.3
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
 | drift (crossings only) | bench/drift.sp | Iq against its 10 mA target from -40 to 105 C, with the code of a DC trim search at 27 C held |
+| compression_load (margin records only) | bench/compression.sp, from bench/margins.toml | the compression deck with `load` set: 0 for 50 ohm, 1 to 4 for 16.7, 150, 30 + j40 and 30 - j40 ohm, 5 and 6 for 40 + j30 and 34.5 + j36.2 ohm at the board port; no post script |
 | pa_driver_op (crossings only) | bench/pa_driver_op.sp | DC current of every path of pa_driver at the calibrated code, for doc/current_density.md (run it at ff_hot) |
 | tone_1ps (gain check only) | bench/tone_1ps.sp, post tools/tone.py | gain of the calibration tone at the DC trim search's code, at the calibration bench's 0.5 ns step cap and at a 1 ps step |
 | calibration_ramp_fast, calibration_ibias_low, calibration_ibias_high, calibration_iref_low, calibration_iref_high (crossings only) | bench/calibration_*.sp | the calibration bench with the supplies ramped in 50 ns, IBIAS 20% low or high, or IREF 10% low or high |

@@ -30,5 +30,6 @@ LVS matches with the resistive extraction. Magic extracts no resistance in the w
 |---|---|---|---|
 | commit 3fa0f72, one bar | 1.213 to 1.248 | 2.82% | 30 |
 | commit 0bf40bc, ground tree | 1.2239 to 1.2246 | 0.052% | 30 |
+| commit 19d5dd7, ground tree, 80 ohm rppd emitter resistors | 1.2242 to 1.2248 | 0.048% | 34 |
 
-The remaining 0.05% falls steadily from unit 1 to unit 8.
+The remaining 0.05% falls steadily from unit 1 to unit 8. The trim code of the last line is higher because the DAC's base cell shrank with the emitter resistors' change.
