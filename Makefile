@@ -180,17 +180,17 @@ ground-margin: rtl layout
 		--commit $$commit --command "$$command" --out doc/ground_margin.md || status=1; \
 	exit $$status
 
-# Load mismatch: the stepped drive into 50 ohm, a 3:1 load at four phases and the inductive phase at 2:1 and 2.5:1,
+# Load mismatch: the stepped drive into 50 ohm, a 3:1 load at four phases and the inductive phase at 1.5:1, 2:1 and 2.5:1,
 # at 3.6 V and the three corners
 LOAD_CORNERS ?= tt,ss_cold,ff_hot
 
 load-mismatch: rtl layout
 	@mkdir -p $(BUILD)/load_mismatch
 	@status=0; commit=$$(git describe --always --dirty); \
-	command="signoff sim bench/margins.toml compression_load --corner $(LOAD_CORNERS) --at vdd=3.6 --at load=0,1,2,3,4,5,6"; \
+	command="signoff sim bench/margins.toml compression_load --corner $(LOAD_CORNERS) --at vdd=3.6 --at load=0,1,2,3,4,5,6,7"; \
 	$$command -j $(JOBS) --out $(BUILD)/load_mismatch/runs | tee $(BUILD)/load_mismatch/runs.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	$(PYTHON) tools/load_mismatch.py --runs $(BUILD)/load_mismatch/runs/spec/compression_load --corners $(LOAD_CORNERS) --loads 1,2,3,4,5,6 \
+	$(PYTHON) tools/load_mismatch.py --runs $(BUILD)/load_mismatch/runs/spec/compression_load --corners $(LOAD_CORNERS) --loads 1,2,3,4,5,6,7 \
 		--commit $$commit --command "$$command" --out doc/load_mismatch.md || status=1; \
 	exit $$status
 

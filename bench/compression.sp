@@ -17,10 +17,10 @@ Bdrive emf 0 V = v(env)*sin(2*pi*f0*time)
 Rsource emf rfsrc 50
 
 * Load at the board port: 50 ohm, a 3:1 mismatch with load = 1 to 4 (16.7, 150, 30 + j40, 30 - j40 ohm), or the
-* inductive phase at 2:1 and 2.5:1 with load = 5 and 6 (40 + j30, 34.5 + j36.2 ohm)
+* inductive phase at 2:1, 2.5:1 and 1.5:1 with load = 5 to 7 (40 + j30, 34.5 + j36.2, 46.2 + j19.2 ohm)
 * The reactance of the complex loads is exact at f0 only, as an antenna's would be near its band.
 .param load = 0
-Rload rfload load_x {load == 1 ? 16.67 : load == 2 ? 150 : load == 3 ? 30 : load == 4 ? 30 : load == 5 ? 40 : load == 6 ? 34.48 : 50}
+Rload rfload load_x {load == 1 ? 16.67 : load == 2 ? 150 : load == 3 ? 30 : load == 4 ? 30 : load == 5 ? 40 : load == 6 ? 34.48 : load == 7 ? 46.15 : 50}
 .if (load == 3)
 Lload load_x 0 {40/(6.2831853*f0)}
 .elseif (load == 4)
@@ -29,6 +29,8 @@ Cload load_x 0 {1/(6.2831853*f0*40)}
 Lload load_x 0 {30/(6.2831853*f0)}
 .elseif (load == 6)
 Lload load_x 0 {36.21/(6.2831853*f0)}
+.elseif (load == 7)
+Lload load_x 0 {19.23/(6.2831853*f0)}
 .else
 Vload load_x 0 DC 0
 .endif

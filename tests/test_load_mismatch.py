@@ -52,6 +52,6 @@ def test_garbled_data_fails(tmp_path):
 
 def test_unknown_load_is_refused(tmp_path):
     runs, steps = make_runs(tmp_path, {0: (3.11, 2.95)})
-    result, _ = record(tmp_path, runs, steps, loads="7")
+    result, _ = record(tmp_path, runs, steps, loads="8")
     assert result.returncode != 0
-    assert "loads must be among 1 to 6" in result.stderr
+    assert "loads must be among 1 to 7" in result.stderr

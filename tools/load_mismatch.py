@@ -11,7 +11,7 @@ import spectrum
 import wrdata
 
 LOADS = {0: "50 ohm", 1: "16.7 ohm", 2: "150 ohm", 3: "30 + j40 ohm", 4: "30 - j40 ohm",
-         5: "40 + j30 ohm (2:1)", 6: "34.5 + j36.2 ohm (2.5:1)"}
+         5: "40 + j30 ohm (2:1)", 6: "34.5 + j36.2 ohm (2.5:1)", 7: "46.2 + j19.2 ohm (1.5:1)"}
 VCB_LIMIT = 3.5
 VCE_LIMIT = 1.5
 
@@ -82,7 +82,7 @@ def main(argv=None):
     try:
         loads = [int(load) for load in args.loads.split(",")]
         if any(load not in LOADS or load == 0 for load in loads):
-            raise RecordError(f"loads must be among 1 to 6, not {args.loads}")
+            raise RecordError(f"loads must be among 1 to 7, not {args.loads}")
         for corner in [corner for corner in args.corners.split(",") if corner]:
             print(f"reading {corner}")
             try:
@@ -112,7 +112,7 @@ def main(argv=None):
         "# Load mismatch",
         "",
         "A driver's load is a filter or a switch whose impedance moves with the antenna. This record replaces the "
-        "board's 50 ohm load by a 3:1 mismatch at four phases, and by the inductive phase at 2:1 and 2.5:1, behind "
+        "board's 50 ohm load by a 3:1 mismatch at four phases, and by the inductive phase at 1.5:1, 2:1 and 2.5:1, behind "
         "the board's output match, at 3.6 V. Each "
         "corner is driven at its own matched-load P1dB drive, read from the 50 ohm run of the same corner, and the "
         "peaks are read over the whole held step at that drive. pa_driver and pa_output are extracted "
