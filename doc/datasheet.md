@@ -151,15 +151,23 @@ The calibration bench caps its step at 0.5 ns. Its tone gain at tt (19.348 dB) i
 
 cal_sar met its self-checking testbench (228 searches against the model's plant, 0 failures) and the reset test (0 unknown output bits) in Icarus, and went through the stock OpenROAD flow for ihp-sg13g2 with no routing violation. With a 5% derate the worst setup slack is 17.98 ns at the slow corner (1.08 V, 125 C) and 19.04 ns at the fast one (1.32 V, -40 C), and the worst hold slack 0.40 and 0.14 ns.
 
+## Ground return and load
+
+The specification's board has 0.3 nH of ground return. The IP stays stable with more: mu is at least 1 from 0.1 to 10 GHz at the calibrated code and code 63, the ground-loop return ratio stays below 1 and a current kick into VSS decays, up to 0.45 nH at ff_hot and -40 C, 0.5 nH at ff_hot and 27 C, 0.55 nH at ff_hot and 105 C, and the whole sweep of 0.6 nH at tt and ss_cold at every temperature. Keep the ground return of the board at or below 0.45 nH. These figures come from `make ground-margin` on commit 19d5dd7 (doc/ground_margin.md, RF cores extracted), and the rows mu_ground_margin and ground_loop_margin hold 0.45 nH in every CI run. S21 runs from 16.64 to 20.06 dB over the corners and temperatures with 0.3 nH, and from 17.42 to 21.50 dB with 0.45 nH.
+
+The load at the board port may move away from 50 ohm. At 3.6 V and each corner's matched-load P1dB drive, the cascode's Vcb stays within its 3.5 V budget into a 3:1 mismatch at 16.7 ohm (3.18 V), 150 ohm (2.83 V) and 30 - j40 ohm (2.07 V), but reaches 4.34 V at the inductive phase (30 + j40 ohm). At that phase it holds 3.5 V up to a VSWR of 1.5:1 (3.50 V at ff_hot), so keep the load within 1.5:1 of 50 ohm at inductive phases, or limit the drive when the antenna may detune further. Every CE Vce stays at or below 1.45 V at every load. These figures come from `make load-mismatch` on commit 006b0a9 (doc/load_mismatch.md, RF cores extracted, Gear integration); doc/notes/load_mismatch_clamp.md records the clamps that were tried.
+
 ## Drawn cores
 
 ![pa_driver](pa_driver.png)
 
-pa_driver, drawn by layout/pa_driver.py: the npn13G2 driver in the middle, its degeneration straight to the VSS bar, the feedback network beside the collector, the input MIM at RFIN and the PMOS current source under the VCC bar.
+pa_driver, drawn by layout/pa_driver.py: the npn13G2 driver in the middle, its rppd degeneration straight to the VSS bar, the feedback network beside the collector, the input MIM at RFIN and the PMOS current source under the VCC bar, with both rows of its well taps wired to VCC and substrate taps beside the HBT.
 
 ![pa_output](pa_output.png)
 
-pa_output, drawn by layout/pa_output.py: eight identical cells (common-emitter HBT, emitter and ballast resistors, coupling MIM and cascode) stepped in one orientation, the emitter resistors on a wide VSS bar, and the cascode collectors on a top-metal bar to RFOUT.
+pa_output, drawn by layout/pa_output.py: eight identical cells (common-emitter HBT, emitter and ballast resistors, coupling MIM and cascode) stepped in one orientation, the emitter resistors on a balanced ground tree whose trunk reaches the VSS pin beside the bias block, the bias currents on a return of their own, substrate taps along both HBT rows, and the cascode collectors on a top-metal bar to RFOUT.
+
+Both cores carry the kit's fill blockages (NoMetFiller, and Activ and GatPoly no-fill kept off the devices), so the chip's fill adds no capacitance that the extraction did not see. Every path that carries DC is sized for its current at ff_hot and 105 C (doc/current_density.md). With a resistive extraction of pa_output the eight collector currents at ff_hot agree within 0.048% (doc/notes/output_ground_return.md). These rules are not checked by the sign-off, which runs DRC, LVS and a capacitance extraction.
 
 ## Limitations
 

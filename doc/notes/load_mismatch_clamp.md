@@ -21,4 +21,4 @@ The junctions' series resistance sets the clamp, and their forward voltage rises
 Two forward-biased base-emitter junctions would clamp harder but hold up to 1.3 V in reverse when RFOUT swings low, near their breakdown. The kit's dpantenna diode is modelled only in reverse. Raising VCASC takes the CE Vce over 1.5 V.
 
 ## Outcome
-Unmet. doc/load_mismatch.md gives the Vcb of the drawn core at every phase and at 2:1 and 2.5:1 of the inductive phase, and the datasheet states the load VSWR that keeps the cascode within 3.5 V. A clamp needs the output match re-tuned for its capacitance before it is drawn.
+Unmet. doc/load_mismatch.md gives the Vcb of the drawn core at every phase and at 1.5:1, 2:1 and 2.5:1 of the inductive phase (`make load-mismatch` on commit 006b0a9). The other three phases of 3:1 hold 3.5 V (3.18 V at most), and the inductive phase holds it up to 1.5:1 (3.43, 3.31 and 3.50 V at tt, ss_cold and ff_hot), which the datasheet states. A clamp needs the output match re-tuned for its capacitance before it is drawn.
