@@ -54,22 +54,23 @@ The search starts on the first rising CLK edge after RST_N rises and decides one
 
 ## Results
 
-One whole `.ci/run` on a clean clone of commit 9e47641, with an empty HOME and nothing else running, took 20.2 minutes on 8 cores (the tiara spec check 1041 s, its faults check 153 s). Every configuration ended in `SIGNOFF PASS`: tiara met all 33 rows and caught its three planted faults, and pa_driver and pa_output had zero DRC errors, an LVS match and their own rows met, with pa_output's layout fault caught. Both RF cores were simulated from their extraction (capacitance only), and bias_dac and sense_comparator as schematics with estimated wire loads. doc/datasheet.md gives every row's worst figure from that run, with the plots, and these are the thinnest:
+One whole `.ci/run` on a clean clone of commit f9211b6, with an empty HOME and nothing else running, took 26.0 minutes on 8 cores (the tiara spec check 1329 s, its faults check 204 s). Every configuration ended in `SIGNOFF PASS`: tiara met all 38 rows and caught its three planted faults, and pa_driver and pa_output had zero DRC errors, an LVS match and their own rows met, with pa_output's layout fault caught. Both RF cores were simulated from their extraction (capacitance only), and bias_dac and sense_comparator as schematics with estimated wire loads. doc/datasheet.md gives every row's worst figure from that run, with the plots, and these are the thinnest:
 
 | Row | Worst figure | Where | Limit |
 |---|---|---|---|
-| s21 | 16.12 dB | ss_cold, 105 C | at least 15 dB |
-| s11 | -10.89 dB | ff_hot, -40 C | at most -8 dB |
-| p1db | 8.61 dBm (7.39 dBm at 105 C, row p1db_slow_hot) | ss_cold | at least 5 dBm |
-| vce_driver | 1.425 V | ss_cold, 3.6 V | at most 1.5 V |
-| power | 69.5 mW | tt | at most 80 mW |
-| iq_error_mismatch | -1.17% | tt, sample 5 of 20 | within 6% |
-| function | 16.56 dB | ss_cold | at least 15 dB |
-| model_p1db | -0.33 dB | ff_hot | within 1 dB |
+| s21 | 16.64 dB | ss_cold, 105 C | at least 15 dB (project row s21_floor: 16 dB) |
+| s11 | -10.48 dB | ff_hot, 105 C | at most -8 dB |
+| mu_ground_margin | 1.0072 | ff_hot, -40 C, 0.45 nH | at least 1 |
+| p1db | 8.39 dBm (7.71 dBm at 105 C, row p1db_slow_hot) | ss_cold | at least 5 dBm |
+| vce_driver | 1.437 V | ss_cold, 3.6 V | at most 1.5 V |
+| power | 69.4 mW | tt | at most 80 mW |
+| iq_error_mismatch | -1.39% | tt, sample 9 of 20 | within 6% |
+| bias_loop_phase_margin | 50.8 degrees | ff_hot, 105 C | at least 45 degrees |
+| model_p1db | -0.32 dB | ss_cold | within 1 dB |
 | logic_hold_fast | 0.14 ns | fast corner of the flow | at least 0 |
-| driver_compression | 0.475 dB | ff_hot | at most 0.5 dB |
+| driver_compression | 0.41 dB | ff_hot | at most 0.5 dB |
 
-The second harmonic misses its stretch target (-30.8 dBc at tt, target -35 dBc), which gates nothing. Beyond the locked rows, the margins aimed for before the cores were drawn are partly missed: S21 is 16.12 dB at ss_cold and 105 C (aim 16.5 dB), the driver's Vce peak is 1.425 V at ss_cold and 3.6 V (aim 1.40 V), and S21 reaches 21.9 dB at ff_hot and -40 C, above the 20 dB ceiling of the plan, while the ground-loop rows that it protects hold (0.496 and 0.289). The note on the driver bias from a current source records the attempts. The crossing records are in doc/crossings.md, the 200-sample mismatch record in doc/mismatch.md, the model's records in doc/model.md and the check of the calibration gain against a 1 ps run in doc/gain_1ps_check.md.
+The second harmonic misses its stretch target (-33.8 dBc at tt, target -35 dBc), which gates nothing. S21 runs from 16.64 to 20.06 dB over the corners and temperatures, a spread of 3.4 dB. Beyond the nominal board, the amplifier stays stable with up to 0.45 nH of ground return at every corner and temperature (doc/ground_margin.md), and the cascode's Vcb stays within its 3.5 V budget into a load of up to 1.5:1 at inductive phases but not at 3:1 (doc/load_mismatch.md). doc/current_density.md gives the DC current and capacity of every path of the drawn cores. The crossing records are in doc/crossings.md, the 200-sample mismatch record in doc/mismatch.md, the model's records in doc/model.md and the check of the calibration gain against a 1 ps run in doc/gain_1ps_check.md. Those four records were made before the gain-setting resistors moved to rppd, and were not run again on this design.
 
 ## Tools and set-up
 
@@ -109,7 +110,7 @@ The longer records run outside CI, and each is one command:
 | `make model-records` | the model bench at tt and -40, 27 and 105 C (MODEL_TEMPS), then the model with each run's parameters: its AM-AM curve, and its calibration from 8 to 12 uA of IBIAS | doc/model.md, from tools/model_records.py |
 | `make gain-1ps-check` | the calibration bench at tt, and bench/tone_1ps.sp, which plays the same tone at the calibrated code at the calibration bench's step cap and at a 1 ps step | doc/gain_1ps_check.md, from tools/gain_check.py, which fails if the gains differ by more than 0.2 dB |
 | `make ground-margin` | sparam, groundloop and kick at the three corners and -40, 27 and 105 C, with the ground return swept from 0.3 to 0.6 nH in 0.05 nH steps (MARGIN_LGND) | doc/ground_margin.md, from tools/ground_margin.py: the largest ground return at which mu >= 1, the ground-loop return ratio < 1 and the kick decays, at each point. It fails on a failed run, not on the rows that the sweep misses past the tolerated ground return |
-| `make load-mismatch` | the stepped drive of the compression deck at 3.6 V and the three corners into 50 ohm, a 3:1 load at four phases and the inductive phase at 2:1 and 2.5:1 (bench/margins.toml, bench compression_load) | doc/load_mismatch.md, from tools/load_mismatch.py: the cascode's Vcb and the Vce peaks at each corner's matched-load P1dB drive |
+| `make load-mismatch` | the stepped drive of the compression deck at 3.6 V and the three corners into 50 ohm, a 3:1 load at four phases and the inductive phase at 1.5:1, 2:1 and 2.5:1 (bench/margins.toml, bench compression_load) | doc/load_mismatch.md, from tools/load_mismatch.py: the cascode's Vcb and the Vce peaks at each corner's matched-load P1dB drive |
 | `make datasheet-plots RUN="..."` | nothing: it reads the run folders of the last whole signoff run in build/signoff/tiara/spec | the datasheet plots doc/datasheet_*.png, from tools/datasheet_plots.py, each naming RUN in its footer |
 
 The simulation targets take JOBS (default: every core), and the variables at the top of their Makefile rules narrow what runs, for example `make crossings CROSSINGS=ss_cold_hv CROSSING_BENCHES="sparam kick"` or `make mismatch MISMATCH_SAMPLES=4 OFFSET_SAMPLES=4`. Each fails if any run failed, after it has written its summary. On commit 728fc33, `make crossings JOBS=3` took 27 minutes and `make mismatch JOBS=5` 51 minutes, each beside the model work on 8 cores. bench/crossings.toml sits outside signoff/ because CI runs every configuration there. It holds the crossing corners and the benches of signoff/tiara.toml, and no rows, so nothing in it is judged.
@@ -137,7 +138,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the gro
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
 | drift (crossings only) | bench/drift.sp | Iq against its 10 mA target from -40 to 105 C, with the code of a DC trim search at 27 C held |
-| compression_load (margin records only) | bench/compression.sp, from bench/margins.toml | the compression deck with `load` set: 0 for 50 ohm, 1 to 4 for 16.7, 150, 30 + j40 and 30 - j40 ohm, 5 and 6 for 40 + j30 and 34.5 + j36.2 ohm at the board port; no post script |
+| compression_load (margin records only) | bench/compression.sp, from bench/margins.toml | the compression deck with `load` set: 0 for 50 ohm, 1 to 4 for 16.7, 150, 30 + j40 and 30 - j40 ohm, 5 to 7 for 40 + j30, 34.5 + j36.2 and 46.2 + j19.2 ohm (2:1, 2.5:1 and 1.5:1 of the inductive phase) at the board port; Gear integration; no post script |
 | pa_driver_op (crossings only) | bench/pa_driver_op.sp | DC current of every path of pa_driver at the calibrated code, for doc/current_density.md (run it at ff_hot) |
 | tone_1ps (gain check only) | bench/tone_1ps.sp, post tools/tone.py | gain of the calibration tone at the DC trim search's code, at the calibration bench's 0.5 ns step cap and at a 1 ps step |
 | calibration_ramp_fast, calibration_ibias_low, calibration_ibias_high, calibration_iref_low, calibration_iref_high (crossings only) | bench/calibration_*.sp | the calibration bench with the supplies ramped in 50 ns, IBIAS 20% low or high, or IREF 10% low or high |
