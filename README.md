@@ -175,7 +175,7 @@ The phase margin is the least distance of the phase from -180 degrees over every
 
 T is negative at low frequency in two places, and both come from an HBT's self-heating, which is slow enough to act below about 1 MHz. In dac_mirror at code 63 and -40 C (every corner) the reference XQREF does it, and in driver_bias at tt and -40 C and at ff_hot (every temperature) the driver XQ1 does it. With `selft=0` on that one device T turns positive (53 dB at tt and -40 C, 49 dB at ff_hot and 27 C), and a current kick into the probe of dac_mirror at tt, -40 C and code 63 died away within 10 us of a transient run. The unity crossings lie at 2.6 to 1300 MHz, far above the thermal pole.
 
-The rows bias_loop_phase_margin (at least 45 degrees) and bias_loop_gain_margin (at least 10 dB) are judged at the three corners and at -40, 27 and 105 C. The table gives the least phase margin of each loop over both codes and the least gain margin over all loops, from `signoff sim signoff/tiara.toml loopgain --corner tt,ss_cold,ff_hot --at temp=-40,27,105 -j 2` on commit 06a82f0, with pa_driver and pa_output extracted (capacitance only) and bias_dac and sense_comparator as schematics.
+The rows bias_loop_phase_margin (at least 45 degrees) and bias_loop_gain_margin (at least 10 dB) are judged at the three corners and at -40, 27 and 105 C. The table gives the least phase margin of each loop over both codes and the least gain margin over all loops, from `signoff sim signoff/tiara.toml loopgain --corner tt,ss_cold,ff_hot --at temp=-40,27,105 -j 2` on commit 06a82f0, with pa_driver and pa_output extracted (capacitance only) and bias_dac and sense_comparator as schematics. The table predates the change of the gain-setting resistors to rppd and was not made again. The clean-clone CI run of commit f9211b6, on the current design, reads a least phase margin of 50.8 degrees (ff_hot, 105 C) and a least gain margin of 22.1 dB (ff_hot, -40 C).
 
 | Corner | Temperature (C) | dac_mirror PM (deg) | dac_gate PM (deg) | vcasc PM (deg) | driver_bias PM (deg) | Least gain margin (dB) |
 |---|---|---|---|---|---|---|

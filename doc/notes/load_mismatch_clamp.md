@@ -22,3 +22,7 @@ Two forward-biased base-emitter junctions would clamp harder but hold up to 1.3 
 
 ## Outcome
 Unmet. doc/load_mismatch.md gives the Vcb of the drawn core at every phase and at 1.5:1, 2:1 and 2.5:1 of the inductive phase (`make load-mismatch` on commit 006b0a9). The other three phases of 3:1 hold 3.5 V (3.18 V at most), and the inductive phase holds it up to 1.5:1 (3.43, 3.31 and 3.50 V at tt, ss_cold and ff_hot), which the datasheet states. A clamp needs the output match re-tuned for its capacitance before it is drawn.
+
+## Record runs
+The first `make load-mismatch` (commit 8cff315) stopped two ff_hot runs, 30 + j40 and 40 + j30 ohm, with "Timestep too small" at the driver HBT near 340 ns, in the held steps around the matched-load P1dB drive. bench/margins.toml now runs the record with Gear integration, and every one of its 24 runs finished on commit 006b0a9. The locked compression rows keep the trapezoidal method of signoff/tiara.toml.
+
