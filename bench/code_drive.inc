@@ -18,3 +18,7 @@ Rclk clk_drv clk 1k
 Ven en_drv 0 DC 0
 Ren en_drv en 1k
 Vlevel level 0 DC {vdd_logic}
+* GAIN high as for the specification's rows, low with gain = 0
+.param gain = 1
+Vgain gain_drv 0 DC {gain*vdd_logic}
+Rgain gain_drv gain 1k

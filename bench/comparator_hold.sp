@@ -16,7 +16,7 @@
 .csparam logic_level={vdd_logic}
 
 * Device and board
-xdut rfin rfout vcc vccpa vss vdd_logic ibias iref code5 code4 code3 code2 code1 code0 clk en cmp tiara_bias
+xdut rfin rfout vcc vccpa vss vdd_logic ibias iref code5 code4 code3 code2 code1 code0 clk en cmp gain tiara_bias
 xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board ramp=0 lgnd={lgnd}
 
 * Source and load, no drive
@@ -42,6 +42,10 @@ Vclk clk_src 0 PULSE({vdd_logic} 0 250n 1n 1n 249n {period})
 Rclk clk_src clk 100
 Ven en_src 0 DC {vdd_logic}
 Ren en_src en 100
+
+* GAIN high
+Vgain gain_drv 0 DC {vdd_logic}
+Rgain gain_drv gain 1k
 
 * Logic input load on CMP
 Ccmp cmp 0 10f

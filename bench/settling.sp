@@ -15,7 +15,7 @@
 .csparam stop_time={stop}
 
 * Device and board
-xdut rfin rfout vcc vccpa vss vdd_logic ibias iref code5 code4 code3 code2 code1 code0 clk en cmp tiara_bias
+xdut rfin rfout vcc vccpa vss vdd_logic ibias iref code5 code4 code3 code2 code1 code0 clk en cmp gain tiara_bias
 xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board ramp=0 lgnd={lgnd}
 
 * Source and load, no drive
@@ -27,6 +27,10 @@ Vclk clk_drv 0 DC {vdd_logic}
 Rclk clk_drv clk 1k
 Ven en_drv 0 DC 0
 Ren en_drv en 1k
+
+* GAIN high
+Vgain gain_drv 0 DC {vdd_logic}
+Rgain gain_drv gain 1k
 
 * Code pattern with 1 ns edges
 Vcode5 code5_q 0 PWL(0 {vdd_logic} {step3} {vdd_logic} {step3+1n} 0 {step4} 0 {step4+1n} {vdd_logic})

@@ -1,6 +1,6 @@
 * PA driver stage
 
-.subckt pa_driver RFIN OUT VCC VSS PBIAS
+.subckt pa_driver RFIN OUT VCC VSS PBIAS GAIN VDD_LOGIC
 
 * Input
 XCIN RFIN input cap_cmim w=60u l=60u        ; 5.4 pF DC block, 12 ohm at 2.4 GHz, absorbed in the board match
@@ -35,5 +35,30 @@ XCPB PBIAS VCC cap_cmim w=26u l=26u         ; 1 pF, holds the gate against the d
 * XRDMP carries the whole collector current. An rsil wide enough for its contacts put 0.18 pF of body on OUT,
 * so it is rppd, whose contact bars carry 6.2 mA at 9 um and whose body is 60 um2.
 XRDMP OUT damp VSS rppd w=9u l=6.66u         ; 200 ohm, isolates the source's capacitance in the band
+
+* Low-gain step
+* Both branches hang on MIMs and return to VSS through a switch, so the DC point of the stage, DRIVE's DC level
+* and the charge on the output stage's coupling MIMs are the same in both modes. A keeper holds each switch drain
+* at VSS while it is open, so closing it moves no charge through the MIM.
+XCGO OUT gout cap_cmim w=50u l=50u          ; 3.75 pF, 18 ohm at 2.4 GHz
+XRGO gout gosw VSS rppd w=10u l=0.8u        ; 21 ohm, with the switch about 35 ohm on OUT, which with the base branch takes 10 dB
+XMGO gosw gsw VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 ad=10.8p as=10.8p pd=67.2u ps=67.2u ; about 15 ohm closed, small drain capacitance open
+XRKO gosw VSS VSS rhigh w=0.5u l=7.5u       ; 20 kohm keeper
+XCGB base gbase cap_cmim w=50u l=50u        ; 3.75 pF
+XRGB gbase gbsw VSS rppd w=4u l=2.4u        ; 156 ohm on the base, which restores the input match that the OUT branch upsets
+XMGB gbsw gsw VSS VSS sg13_hv_nmos w=30u l=0.45u ng=4 ad=5.4p as=5.4p pd=33.6u ps=33.6u ; half the OUT switch
+XRKB gbsw VSS VSS rhigh w=0.5u l=7.5u       ; 20 kohm keeper
+
+* GAIN level shifter
+* Every device is sg13_hv, because the input stage must switch at 1.08 V and -40 C and the rest sees VCC.
+XMGIP gainb GAIN VDD_LOGIC VDD_LOGIC sg13_hv_pmos w=4u l=0.5u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; complement for the shifter
+XMGIN gainb GAIN VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u
+XMLSP1 glow ghigh VCC VCC sg13_hv_pmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u         ; weak, so a 1.08 V gate on the NMOS side still flips it
+XMLSP2 ghigh glow VCC VCC sg13_hv_pmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
+XMLSN1 glow GAIN VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u        ; 8 times the PMOS W/L
+XMLSN2 ghigh gainb VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u
+* The switch gates close when GAIN is low.
+XMGDP gsw ghigh VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u             ; edges of a few ns into 0.2 pF of switch gates
+XMGDN gsw ghigh VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
 
 .ends pa_driver

@@ -1,8 +1,8 @@
 * Tiara-bias top
-.subckt tiara_bias RFIN RFOUT VCC VCCPA VSS VDD_LOGIC IBIAS IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLK EN CMP
+.subckt tiara_bias RFIN RFOUT VCC VCCPA VSS VDD_LOGIC IBIAS IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLK EN CMP GAIN
 
 * RF chain
-xdriver RFIN DRIVE VCC VSS PBIAS pa_driver
+xdriver RFIN DRIVE VCC VSS PBIAS GAIN VDD_LOGIC pa_driver
 xoutput DRIVE VBIAS RFOUT VCC VSS pa_output
 
 * bias and calibration sense
