@@ -19,6 +19,10 @@ Ven en_drv 0 DC 0
 Ren en_drv en 1k
 Vlevel level 0 DC {vdd_logic}
 * GAIN high as for the specification's rows, low with gain = 0
+* A transient can pull it low from gain_low_from to gain_low_to, with 1 ns edges.
 .param gain = 1
-Vgain gain_drv 0 DC {gain*vdd_logic}
+.param gain_low_from = 1
+.param gain_low_to = 2
+Vgain gain_drv 0 DC {gain*vdd_logic} PWL(0 {gain*vdd_logic} {gain_low_from} {gain*vdd_logic} {gain_low_from+1n} 0
++ {gain_low_to} 0 {gain_low_to+1n} {gain*vdd_logic})
 Rgain gain_drv gain 1k

@@ -12,9 +12,13 @@ xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lg
 .include bench/code_drive.inc
 
 * Drive through 50 ohm, envelope from the schedule
+* At GAIN low the drive is 10 dB above the schedule, so the same steps bracket P1dB in both modes.
+* The offset goes into the data file for the post script.
 .param f0=2.4e9
-Bdrive emf 0 V = v(env)*sin(2*pi*f0*time)
+.param drive_offset_db = {gain > 0.5 ? 0 : 10}
+Bdrive emf 0 V = v(env)*pwr(10, drive_offset_db/20)*sin(2*pi*f0*time)
 Rsource emf rfsrc 50
+Voffset drive_offset 0 DC {drive_offset_db}
 
 * Load at the board port: 50 ohm, a 3:1 mismatch with load = 1 to 4 (16.7, 150, 30 + j40, 30 - j40 ohm), or the
 * inductive phase at 2:1, 2.5:1 and 1.5:1 with load = 5 to 7 (40 + j30, 34.5 + j36.2, 46.2 + j19.2 ohm)
@@ -43,7 +47,7 @@ Vstop stop_time 0 DC {t_stop}
 
 .control
 set num_threads=1
-save v(stop_time) v(iref) v(vccpa) v(level) v(rfload) v(rfout) v(vss) v(vcc) v(vdd_logic) v.xboard.viq#branch v.xboard.vicc#branch v.xboard.vilogic#branch
+save v(stop_time) v(drive_offset) v(iref) v(vccpa) v(level) v(rfload) v(rfout) v(vss) v(vcc) v(vdd_logic) v.xboard.viq#branch v.xboard.vicc#branch v.xboard.vilogic#branch
 save v(xdut.drive) v(xdut.xdriver.emit) v(xdut.xoutput.vcasc) @q.xdut.xdriver.xq1.qnpn13g2[ic]
 save v(xdut.xoutput.c1) v(xdut.xoutput.e1) v(xdut.xoutput.c2) v(xdut.xoutput.e2) v(xdut.xoutput.c3) v(xdut.xoutput.e3) v(xdut.xoutput.c4) v(xdut.xoutput.e4) v(xdut.xoutput.c5) v(xdut.xoutput.e5) v(xdut.xoutput.c6) v(xdut.xoutput.e6) v(xdut.xoutput.c7) v(xdut.xoutput.e7) v(xdut.xoutput.c8) v(xdut.xoutput.e8)
 set failed = 0
@@ -69,6 +73,7 @@ end
 * Collect the vectors for the post script
 * Every cascode shares OUT and VCASC, so the eight Vcb traces are equal.
 let v_load = v(rfload)
+let drive_offset_db = v(drive_offset)
 let p_supply = v(vcc)*i(v.xboard.vicc) + v(vdd_logic)*i(v.xboard.vilogic)
 let i_output = i(v.xboard.viq)
 let i_driver = @q.xdut.xdriver.xq1.qnpn13g2[ic]
@@ -92,7 +97,7 @@ let vcb_cascode7 = v(rfout) - v(xdut.xoutput.vcasc)
 let vcb_cascode8 = v(rfout) - v(xdut.xoutput.vcasc)
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat v_load p_supply i_output i_driver v_drive vce_driver vce_output1 vce_output2 vce_output3 vce_output4 vce_output5 vce_output6 vce_output7 vce_output8 vcb_cascode1 vcb_cascode2 vcb_cascode3 vcb_cascode4 vcb_cascode5 vcb_cascode6 vcb_cascode7 vcb_cascode8
+wrdata compression.dat v_load drive_offset_db p_supply i_output i_driver v_drive vce_driver vce_output1 vce_output2 vce_output3 vce_output4 vce_output5 vce_output6 vce_output7 vce_output8 vcb_cascode1 vcb_cascode2 vcb_cascode3 vcb_cascode4 vcb_cascode5 vcb_cascode6 vcb_cascode7 vcb_cascode8
 echo "compression.dat written"
 quit 0
 .endc

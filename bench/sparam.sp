@@ -53,6 +53,7 @@ echo "cascode_ib_ua = $&cascode_ib_ua"
 echo "output_vce_min_v = $&output_vce_min_v"
 echo "output_vce_max_v = $&output_vce_max_v"
 echo "iq_ma = $&iq_ma"
+set iq_high = "$&iq_ma"
 
 * S-parameters at the calibrated code
 save all
@@ -85,10 +86,52 @@ echo "s21_db = $&s21_db"
 echo "s11_db = $&s11_db"
 echo "s22_db = $&s22_db"
 
-* Stability at code 63
+* Low gain at the calibrated code, from the same run
+* Each analysis starts a new plot, so the high-gain figures are carried in variables.
+set s21_high = "$&s21_db"
+alter vgain dc = 0
+op
+let iq_low_ma = 1000*i(v.xboard.viq)
+let iq_gain_shift_pct = 100*(iq_low_ma/$iq_high - 1)
+echo "iq_low_ma = $&iq_low_ma"
+echo "iq_gain_shift_pct = $&iq_gain_shift_pct"
+save all
+sp dec 40 0.1G 10G
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+let mu_low_cal = vecmin(mu)
+set mu_low_cal = "$&mu_low_cal"
+let s21_low_db = -999
+let s11_low_db = -999
+meas sp s21_low_db find vdb(s_2_1) at=2.4e9
+meas sp s11_low_db find vdb(s_1_1) at=2.4e9
+if s21_low_db = -999 | s11_low_db = -999
+  echo "error: low-gain S-parameter measurement failed"
+  set failed = 1
+end
+let gain_step_db = $s21_high - s21_low_db
+let s21_low_trace = vdb(s_2_1)
+let s11_low_trace = vdb(s_1_1)
+let mu_low_trace = mu
+wrdata sparam_low.dat s21_low_trace s11_low_trace mu_low_trace
+echo "s21_low_db = $&s21_low_db"
+echo "s11_low_db = $&s11_low_db"
+echo "gain_step_db = $&gain_step_db"
+
+* Stability at code 63, low gain first
 foreach n 5 4 3 2 1 0
   alter vcode$n dc = $vl
 end
+save all
+sp dec 40 0.1G 10G
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+let mu_low_min = vecmin(mu)
+if $mu_low_cal < mu_low_min
+  let mu_low_min = $mu_low_cal
+end
+echo "mu_low_min = $&mu_low_min"
+alter vgain dc = $vl
 save all
 sp dec 40 0.1G 10G
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1

@@ -68,7 +68,7 @@ def expected_p1db(pins):
 
 
 def build_case(folder, saturation=SATURATION, settle=0.2e-9, drift=0.01, peaks=(1.21, 1.37), cascode=(3.11, 2.95),
-               drop=(), held=HELD):
+               drop=(), held=HELD, offset=0.0):
     """Write a schedule and a compression.dat for the synthetic amplifier."""
     global SATURATION
     prefix = str(folder / "compression")
@@ -103,6 +103,7 @@ def build_case(folder, saturation=SATURATION, settle=0.2e-9, drift=0.01, peaks=(
     columns = {
         "time": time,
         "v_load": v_load,
+        "drive_offset_db": np.full_like(time, offset),
         "p_supply": p_supply,
         "i_output": i_output,
         "i_driver": i_driver,
@@ -164,6 +165,25 @@ def test_p1db_of_tanh_compressor(clean):
         middle = (low + high) / 2
         low, high = (middle, high) if reference_gain(middle) > 16.0 else (low, middle)
     assert found["ip1db_dbm"] == pytest.approx(low, abs=0.1)
+
+
+def test_drive_offset_moves_input_only(tmp_path, clean):
+    plain, pins, _ = clean
+    build_case(tmp_path, offset=10.0)
+    result = run_tool("compression.py", str(tmp_path / "compression_steps.csv"), env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert "drive offset 10 dB above the schedule" in result.stdout
+    shifted, found = figures(result.stdout), figures(plain.stdout)
+    assert shifted["ip1db_dbm"] == pytest.approx(found["ip1db_dbm"] + 10.0, abs=1e-3)
+    assert shifted["op1db_dbm"] == pytest.approx(found["op1db_dbm"], abs=1e-3)
+    assert shifted["gain_ss_db"] == pytest.approx(found["gain_ss_db"] - 10.0, abs=1e-3)
+
+
+def test_missing_drive_offset_fails(tmp_path):
+    build_case(tmp_path, drop=("drive_offset_db",))
+    result = run_tool("compression.py", str(tmp_path / "compression_steps.csv"), env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "no column drive_offset_db" in result.stderr
 
 
 def test_hd2_at_step_three_db_below(clean):

@@ -196,6 +196,13 @@ def main(argv=None):
         for prefix in ("vce_driver", "vce_output", "vcb_cascode"):
             wrdata.group(table, data, prefix)
         steps = read_schedule(args.schedule)
+        offset = wrdata.column(table, data, "drive_offset_db")
+        if len(offset) == 0 or max(offset) - min(offset) > 1e-6:
+            raise ScheduleError(f"{data}: drive_offset_db is not one constant")
+        for step in steps:
+            step["pin"] += float(offset[0])
+        if offset[0] != 0:
+            print(f"drive offset {float(offset[0]):g} dB above the schedule")
         figures = analyse(time, table, steps, args.f0)
     except (wrdata.DataError, spectrum.SpectrumError, ScheduleError) as error:
         print(f"error: {error}", file=sys.stderr)

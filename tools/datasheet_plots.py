@@ -73,6 +73,26 @@ def plot_sparam(run, out, label):
     finish(figure, os.path.join(out, "datasheet_sparam.png"), label)
 
 
+# S21 and S11 in both gain modes at 27 C
+def plot_modes(run, out, label):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        path = folder(run, "sparam", f"{corner}_temp_27")
+        colour = COLOURS[corner]
+        for name, mode, style in (("sparam.dat", "", "-"), ("sparam_low.dat", "_low", "--")):
+            data = os.path.join(path, name)
+            table, names = wrdata.read_table(data)
+            frequency = table[names[0]] / 1e9
+            gain = "GAIN low" if mode else "GAIN high"
+            axes.semilogx(frequency, wrdata.column(table, data, f"s21{mode}_trace"), color=colour, linestyle=style,
+                          label=f"S21 {corner}, {gain}")
+    axes.axvline(2.4, color="0.6", linewidth=0.8)
+    axes.set_ylim(-40, 30)
+    dress(axes, "frequency (GHz)", "S21 (dB)", legend_size=6, which="both")
+    axes.legend(fontsize=6, ncol=2)
+    finish(figure, os.path.join(out, "datasheet_gain_modes.png"), label)
+
+
 # Output power and gain against drive, with the P1dB mark
 def plot_compression(run, out, schedule, label):
     figure, (power_axes, gain_axes) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
@@ -155,6 +175,7 @@ def main(argv=None):
     try:
         print(f"plots: reading {args.run}")
         plot_sparam(args.run, args.out, args.label)
+        plot_modes(args.run, args.out, args.label)
         plot_compression(args.run, args.out, args.schedule, args.label)
         plot_iq_code(args.run, args.out, args.label)
         plot_calibration(args.run, args.out, args.label)
