@@ -5,9 +5,12 @@
 module cal_sar_tb;
 
     localparam realtime HALF_PERIOD = 250ns;
-    localparam int SEARCH_CYCLES = 7;
-    localparam int CYCLE_LIMIT = 16;
+    localparam int SEARCH_CYCLES = 8;
+    localparam int FIRST_TRIAL_EDGE = 2;
+    localparam int CYCLE_LIMIT = 24;
     localparam int HOLD_CYCLES = 2;
+    localparam int GAIN_EDGES = 3;
+    localparam realtime GAIN_TOGGLE = 230ns;
 
     logic       clk = 1'b0;
     logic       clock_run = 1'b1;
@@ -20,6 +23,10 @@ module cal_sar_tb;
     logic       en;
     logic       done;
     logic       fault;
+    logic       gain = 1'b1;
+    logic       gain_toggle = 1'b1;
+    logic       gain_held;
+    realtime    last_rise = -1ns;
     real        ibias_ua = 10.0;
     real        iref_ua = 100.0;
     real        offset_mv = 0.0;
@@ -30,6 +37,10 @@ module cal_sar_tb;
     real        iq_table[0:63];
     real        threshold_at_100ua;
     real        beyond[5] = '{0.25, 0.5, 1.0, 4.0, 16.0};
+    realtime    release_phase[19] = '{0.001ns, 0.01ns, 0.05ns, 0.1ns, 1ns, 62.5ns, 125ns, 187.5ns, 249.9ns, 250ns,
+                                      250.1ns, 312.5ns, 375ns, 437.5ns, 499ns, 499.9ns, 499.95ns, 499.99ns,
+                                      499.999ns};
+    realtime    gain_phase[8] = '{0.001ns, 0.1ns, 1ns, 125ns, 250ns, 375ns, 499.9ns, 499.999ns};
 
     int failures = 0;
     int checks = 0;
@@ -37,13 +48,18 @@ module cal_sar_tb;
     int case_failures;
     int cycles;
     int done_cycle;
+    int done_edge = SEARCH_CYCLES;
+    int gain_changes = 0;
 
     tiara_plant plant (
         .clk(clk), .code(code), .en(en), .ibias_ua(ibias_ua), .iref_ua(iref_ua),
         .offset_mv(offset_mv), .iq_ma(iq_ma), .cmp(cmp_plant)
     );
 
-    cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .en(en), .done(done), .fault(fault));
+    cal_sar dut (
+        .clk(clk), .rst_n(rst_n), .cmp(cmp), .gain(gain), .code(code), .en(en), .done(done), .fault(fault),
+        .gain_held(gain_held)
+    );
 
     // Tabulate Iq with the model's own DAC, half step off as during a search
     tiara_iq reference (.code(table_code), .en(1'b1), .ibias_ua(ibias_ua), .iq_ma(table_iq_ma));
@@ -54,9 +70,12 @@ module cal_sar_tb;
     // 2 MHz clock that can be held at either level
     always #(HALF_PERIOD) if (clock_run) clk = ~clk;
 
-    function automatic int unknown_bits(input logic [8:0] value);
+    // Toggle GAIN at a period that drifts across every phase of CLK, several times in each trial
+    always #(GAIN_TOGGLE) if (gain_toggle) gain = ~gain;
+
+    function automatic int unknown_bits(input logic [9:0] value);
         int count = 0;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 10; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
         return count;
     endfunction
@@ -84,17 +103,19 @@ module cal_sar_tb;
         if (!ok) begin
             failures++;
             case_failures++;
-            $display("    FAIL %s (at %t: code %0d en %b done %b fault %b)", what, $realtime, code, en, done, fault);
+            $display("    FAIL %s (at %t: code %0d en %b done %b fault %b gain_held %b)", what, $realtime, code, en, done,
+                     fault, gain_held);
         end
     endtask
 
     task automatic check_known(input string when);
-        check(unknown_bits({code, en, done, fault}) == 0, {"known outputs ", when});
+        check(unknown_bits({code, en, done, fault, gain_held}) == 0, {"known outputs ", when});
     endtask
 
     task automatic check_reset_values(input string when);
         check_known(when);
-        check(code === 6'd32 && en === 1'b0 && done === 1'b0 && fault === 1'b0, {"reset values ", when});
+        check(code === 6'd32 && en === 1'b0 && done === 1'b0 && fault === 1'b0 && gain_held === 1'b1,
+              {"reset values ", when});
     endtask
 
     // Move the threshold with IREF, which it follows in proportion while the offset is zero
@@ -103,17 +124,24 @@ module cal_sar_tb;
         #1;
     endtask
 
-    // Assert reset, then release it on a falling CLK edge
-    task automatic begin_search(input real target_ma);
+    // Assert reset, then release it at a given time after a rising CLK edge
+    task automatic begin_search_at(input real target_ma, input realtime phase);
         case_failures = 0;
         rst_n = 1'b0;
         #1;
         check_reset_values("1 ns after RST_N falls");
         set_target(target_ma);
-        @(negedge clk);
+        @(posedge clk);
+        #(phase);
         rst_n = 1'b1;
         cycles = 0;
         done_cycle = 0;
+        done_edge = SEARCH_CYCLES;
+    endtask
+
+    // Release on the falling CLK edge
+    task automatic begin_search(input real target_ma);
+        begin_search_at(target_ma, HALF_PERIOD);
     endtask
 
     task automatic next_edge();
@@ -130,13 +158,15 @@ module cal_sar_tb;
 
         while (done !== 1'b1 && cycles < CYCLE_LIMIT) begin
             next_edge();
-            if (done !== 1'b1 && cycles < SEARCH_CYCLES)
-                check(en === 1'b1, $sformatf("EN high after rising edge %0d", cycles));
+            if (done !== 1'b1 && cycles < done_edge)
+                check(en === (cycles >= FIRST_TRIAL_EDGE), $sformatf("EN %0d after rising edge %0d",
+                      cycles >= FIRST_TRIAL_EDGE, cycles));
+            check(gain_held === 1'b1, $sformatf("gain_held high after rising edge %0d", cycles));
         end
         done_cycle = cycles;
 
         check(done === 1'b1, "DONE rises");
-        check(done_cycle == SEARCH_CYCLES, $sformatf("DONE on rising edge %0d", SEARCH_CYCLES));
+        check(done_cycle == done_edge, $sformatf("DONE on rising edge %0d", done_edge));
         check(code === expected[5:0], $sformatf("code %0d", expected));
         check(fault === rail(code), "FAULT exactly at a rail");
         check(en === 1'b0, "EN low with DONE");
@@ -161,7 +191,7 @@ module cal_sar_tb;
 
     // Stop the clock after a rising edge (held high) or after the next falling edge (held low)
     task automatic stop_clock(input int edge_count, input bit held_high, input realtime stop_time);
-        logic [8:0] held;
+        logic [9:0] held;
 
         repeat (edge_count) next_edge();
         if (!held_high) begin
@@ -169,13 +199,32 @@ module cal_sar_tb;
             #1;
         end
         clock_run = 1'b0;
-        held = {code, en, done, fault};
+        held = {code, en, done, fault, gain_held};
         #(stop_time);
         check(clk === held_high, "CLK held during the stop");
-        check({code, en, done, fault} === held, "outputs held while CLK is stopped");
+        check({code, en, done, fault, gain_held} === held, "outputs held while CLK is stopped");
         check_known("at the end of the stop");
         clock_run = 1'b1;
     endtask
+
+    // Check every change of gain_held outside reset: only on a rising edge, with EN low before and after it
+    always @(posedge clk) begin
+        logic en_before;
+        logic held_before;
+
+        en_before = en;
+        held_before = gain_held;
+        last_rise = $realtime;
+        #1;
+        if (gain_held !== held_before && rst_n === 1'b1) begin
+            gain_changes++;
+            check(en_before === 1'b0 && en === 1'b0, "gain_held changes only with EN low before and after the edge");
+        end
+    end
+
+    always @(gain_held)
+        if (rst_n === 1'b1 && $realtime != last_rise)
+            check(1'b0, "gain_held changes only on a rising CLK edge");
 
     // Whole run
     initial begin
@@ -185,6 +234,7 @@ module cal_sar_tb;
         real   step;
         int    interrupted;
         int    resumed;
+        int    edges;
         string level;
 
         $timeformat(-9, 0, " ns", 0);
@@ -265,6 +315,70 @@ module cal_sar_tb;
             end
         end
 
+        // Release RST_N at phases across the CLK period, down to 1 ps from either side of a rising edge
+        $display("-- reset released at every phase of CLK");
+        foreach (release_phase[i]) begin
+            resumed = 3 * i + 5;
+            begin_search_at(target_for(resumed), release_phase[i]);
+            finish_search($sformatf("release %.3f ns after a rising edge", release_phase[i]), ideal_code());
+        end
+
+        // Clear the bit under trial while EN is high, and check that the search starts again
+        $display("-- EN high with no bit under trial");
+        for (int edge_count = FIRST_TRIAL_EDGE; edge_count < SEARCH_CYCLES; edge_count++) begin
+            resumed = 11 * edge_count + 1;
+            begin_search(target_for(resumed));
+            repeat (edge_count) next_edge();
+            #100ns;
+            force dut.trial = 6'b000000;
+            #1;
+            release dut.trial;
+            check(en === 1'b1 && dut.trial === 6'b000000, "EN high with trial cleared");
+            done_edge = edge_count + SEARCH_CYCLES - 1;
+            finish_search($sformatf("trial cleared after edge %0d", edge_count), ideal_code());
+        end
+        gain_toggle = 1'b0;
+
+        // Hold GAIN low through a search, and check that gain_held follows on the first edge after DONE
+        $display("-- GAIN held low through a search");
+        gain = 1'b0;
+        begin_search(target_for(40));
+        repeat (SEARCH_CYCLES) begin
+            next_edge();
+            check(gain_held === 1'b1, $sformatf("gain_held high after rising edge %0d", cycles));
+        end
+        check(done === 1'b1 && code === 6'(ideal_code()), $sformatf("DONE on rising edge %0d", SEARCH_CYCLES));
+        next_edge();
+        check(gain_held === 1'b0, "gain_held low on the first rising edge after DONE");
+        cases++;
+        $display("%-36s gain_held %b after rising edge %0d  %s", "GAIN low through a search", gain_held, cycles,
+                 case_failures == 0 ? "pass" : "FAIL");
+
+        // Step GAIN after DONE at phases across the period, and count the edges until gain_held follows
+        $display("-- GAIN stepped after DONE");
+        gain = 1'b1;
+        begin_search(target_for(21));
+        finish_search("GAIN high", ideal_code());
+        for (int repeat_count = 0; repeat_count < 2; repeat_count++) begin
+            foreach (gain_phase[i]) begin
+                case_failures = 0;
+                @(posedge clk);
+                #(gain_phase[i]);
+                gain = ~gain;
+                edges = 0;
+                while (gain_held !== gain && edges < CYCLE_LIMIT) begin
+                    next_edge();
+                    edges++;
+                end
+                check(edges == GAIN_EDGES, $sformatf("gain_held follows GAIN on rising edge %0d", GAIN_EDGES));
+                cases++;
+                $display("%-36s gain_held follows on edge %0d  %s",
+                         $sformatf("GAIN %b at %.3f ns after an edge", gain, gain_phase[i]), edges,
+                         case_failures == 0 ? "pass" : "FAIL");
+            end
+        end
+
+        $display("gain_held changed on %0d rising edges outside reset, each with EN low before and after", gain_changes);
         $display("%0d cases, %0d checks", cases, checks);
         $display("failures = %0d", failures);
         $finish;
