@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 
 # Drive the inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n gain}]
 
 # Time the comparator decision from the falling edge
 # The SR latch takes each decision when CLK falls and holds it until the next fall, and the next
@@ -23,11 +23,11 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
 set_input_delay -clock clk -clock_fall -max 20.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
-# Time the reset release from the falling edge
-# rst_n is an asynchronous reset that is released on a falling CLK edge, so recovery and removal
-# are checked against the rising edges on either side with the same 20 ns as cmp.
-set_input_delay -clock clk -clock_fall -max 20.0 [get_ports rst_n]
-set_input_delay -clock clk -clock_fall -min 0.0 [get_ports rst_n]
+# Leave the asynchronous inputs to their synchronisers
+# rst_n may rise at any instant and only clears the two flops of the reset synchroniser, and gain
+# only reaches the first flop of its own. Neither path is timed. The synchroniser's output releases
+# every other flop just after a rising edge, and that release is timed as recovery and removal.
+set_false_path -from [get_ports {rst_n gain}]
 
 # Settle every output within 20 ns of the rising edge
 # The DAC and the sensed drop then keep more than 200 ns of the high phase before the strobe.
@@ -37,5 +37,5 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # Load the outputs (pF)
 # CODE5 drives the gate of the largest DAC switch (64 um by 0.5 um, thick oxide) and its wire.
 set_load 0.2 [get_ports {code[*]}]
-set_load 0.02 [get_ports en]
+set_load 0.02 [get_ports {en gain_held}]
 set_load 0.01 [get_ports {done fault}]

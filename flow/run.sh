@@ -45,7 +45,7 @@ for corner in slow fast; do
         echo "error: timing at $corner failed, see $report"
         exit 1
     fi
-    for figure in setup hold; do
+    for figure in setup hold recovery removal; do
         line=$(grep -E "^${figure}_slack_${corner}_ns = -?[0-9]+(\.[0-9]+)?$" "$report" || true)
         [ -n "$line" ] || { echo "error: no $figure slack at $corner in $report"; exit 1; }
         echo "$line"

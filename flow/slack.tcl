@@ -3,6 +3,9 @@
 set corner  $::env(FLOW_CORNER)
 set results $::env(FLOW_RESULTS)
 
+# Check recovery and removal, which the flops released by the reset synchroniser need
+set sta_recovery_removal_checks_enabled 1
+
 # Load the routed block with this corner's Liberty alone
 foreach lib $::env(FLOW_LIBS) {
     read_liberty $lib
@@ -47,4 +50,53 @@ foreach {figure min_max} {setup max hold min} {
         exit 1
     }
     puts "${figure}_slack_${corner}_ns = [sta::format_time $slack 4]"
+}
+
+# List the flops that the reset synchroniser releases
+# rst_n is a false path into the synchroniser's two flops, so every other flop with an
+# asynchronous pin must carry both a recovery and a removal check.
+set released {}
+set synchroniser 0
+foreach pin [all_registers -async_pins] {
+    set name [get_full_name $pin]
+    if {[string match {release_sync*} $name]} {
+        incr synchroniser
+    } else {
+        lappend released $name
+    }
+}
+if {$synchroniser != 2 || [llength $released] == 0} {
+    puts "error: found $synchroniser synchroniser flops and [llength $released] released flops at $corner"
+    exit 1
+}
+report_checks -path_delay max -path_group asynchronous -format full_clock_expanded -digits 3
+report_checks -path_delay min -path_group asynchronous -format full_clock_expanded -digits 3
+
+# Print the recovery and removal figures
+foreach {figure min_max} {recovery max removal min} {
+    set checked {}
+    set worst ""
+    foreach path_end [find_timing_paths -path_delay $min_max -path_group asynchronous \
+                          -group_path_count 1000 -endpoint_path_count 1] {
+        if {[$path_end check_role] ne $figure} {
+            continue
+        }
+        lappend checked [get_full_name [$path_end pin]]
+        set slack [$path_end slack]
+        if {$worst eq "" || $slack < $worst} {
+            set worst $slack
+        }
+    }
+    set missing 0
+    foreach name $released {
+        if {[lsearch -exact $checked $name] < 0} {
+            puts "error: no $figure check at $name at $corner"
+            incr missing
+        }
+    }
+    if {$missing > 0 || $worst eq ""} {
+        exit 1
+    }
+    puts "flow: $figure checked at [llength $checked] pins at $corner"
+    puts "${figure}_slack_${corner}_ns = [sta::format_time $worst 4]"
 }
