@@ -8,11 +8,13 @@
 .param ramp_time=0.5u
 .param tone_dbm=-25
 .param f0=2.4e9
-.param t_release=1.25u
+.param t_release=0.8u
 .param t_read=4.75u
 .param tone_periods=20
 .param tone_emf={2*sqrt(2*50*1e-3*pwr(10, tone_dbm/10))}
+.param gain_level=1
 .csparam logic_level={vdd_logic}
+.csparam release_time={t_release}
 .csparam iref_level={iref_value}
 * The target is IREF x Rref / Rsense, with Rref and Rsense 100 to 1 by construction. With IREF open it stays at 10 mA.
 .csparam iq_target={iref_value > 0 ? 100*iref_value : 10m}
@@ -32,22 +34,29 @@ Rsource tone_emf RFSRC 50
 Rload RFLOAD 0 50
 
 * Clock and reset
-* CLK falls on every odd quarter microsecond, so reset is released on a falling edge.
+* CLK rises on every half microsecond. RST_N rises 0.2 us before the rising edge at 1 us, the first
+* edge of its synchroniser, so EN rises at 1.5 us and the first decision is strobed at 1.75 us.
 Vclk clk_source 0 PULSE(0 {vdd_logic} 0 1n 1n 249n 500n)
 Rclk clk_source CLK 100
 Vrst rst_source 0 PWL(0 0 {t_release} 0 {t_release+1n} {vdd_logic})
 Rrst rst_source RST_N 100
 Crst RST_N VSS 10f
 
+* Gain step, high for gain_level=1 and low for gain_level=0
+Vgain gain_source 0 {gain_level*vdd_logic}
+Rgain gain_source GAIN 100
+
 * Calibration logic
-Ain [CLK RST_N CMP] [clk_d rst_n_d cmp_d] logic_input
+* d_cosim takes cal_sar's inputs and then its outputs in their order of declaration.
+Ain [CLK RST_N CMP GAIN] [clk_d rst_n_d cmp_d gain_d] logic_input
 .model logic_input adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=20p fall_delay=20p
-Asar [clk_d rst_n_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d en_d done_d fault_d] cal_sar_cosim
+Asar [clk_d rst_n_d cmp_d gain_d] [code5_d code4_d code3_d code2_d code1_d code0_d en_d done_d fault_d gain_held_d]
++ cal_sar_cosim
 .model cal_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"]
 
 * Register outputs into the kit's buffers
-Aout [code5_d code4_d code3_d code2_d code1_d code0_d en_d done_d fault_d]
-+ [code5_q code4_q code3_q code2_q code1_q code0_q en_q done_q fault_q] logic_output
+Aout [code5_d code4_d code3_d code2_d code1_d code0_d en_d done_d fault_d gain_held_d]
++ [code5_q code4_q code3_q code2_q code1_q code0_q en_q done_q fault_q gain_held_q] logic_output
 .model logic_output dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=100p t_fall=100p
 xbuf5 code5 code5_q VDD_LOGIC VSS sg13g2_buf_1
 xbuf4 code4 code4_q VDD_LOGIC VSS sg13g2_buf_1
@@ -58,6 +67,7 @@ xbuf0 code0 code0_q VDD_LOGIC VSS sg13g2_buf_1
 xbufen en en_q VDD_LOGIC VSS sg13g2_buf_1
 xbufdone DONE done_q VDD_LOGIC VSS sg13g2_buf_1
 xbuffault FAULT fault_q VDD_LOGIC VSS sg13g2_buf_1
+xbufgain gain_held gain_held_q VDD_LOGIC VSS sg13g2_buf_1
 
 * Output pin loads
 cdone DONE 0 50f
@@ -94,8 +104,8 @@ foreach bit code5 code4 code3 code2 code1 code0
 end
 
 * Count the clock edges of the search
-meas tran t_first_edge when v(clk)=$&half rise=1 from=1.26u
-meas tran t_done when v(done)=$&half rise=1 from=1.26u
+meas tran t_first_edge when v(clk)=$&half rise=1 from=$&release_time
+meas tran t_done when v(done)=$&half rise=1 from=$&release_time
 let search_cycles = floor((t_done - t_first_edge)/500n + 1e-3) + 1
 
 * Print the figures
