@@ -27,6 +27,8 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 # rst_n may rise at any instant and only clears the two flops of the reset synchroniser, and gain
 # only reaches the first flop of its own. Neither path is timed. The synchroniser's output releases
 # every other flop just after a rising edge, and that release is timed as recovery and removal.
+# Nothing in the flow rates the metastability of the synchronisers' first flops, because the kit's
+# Liberty has no resolution time for them.
 set_false_path -from [get_ports {rst_n gain}]
 
 # Settle every output within 20 ns of the rising edge

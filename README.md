@@ -10,7 +10,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
           CLK RST_N   DONE FAULT      IREF (100 uA sink)    VCC
            |    |      ^    ^            |                   |
         +--v----v------+----+--+  CMP   +----v----------------v--+
-        |       cal_sar        |<-------|    sense_comparator     |
+  GAIN->|       cal_sar        |<-------|    sense_comparator     |
         |   (SystemVerilog)    |------->| Rref 1.2 k, Rsense 12 ohm|
         +----------+-----------+   EN   +-----------+-------------+
                    | CODE[5:0]                      | VCCPA
@@ -32,7 +32,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 | pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 80 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
 | bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell that is off while EN is high and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS, and a 10 uA leg that feeds the driver's PMOS mirror (PBIAS) |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |
-| cal_sar | rtl/cal_sar.sv | 7-cycle binary search from code 32, FAULT when the search ends at code 0 or 63 |
+| cal_sar | rtl/cal_sar.sv | reset synchroniser and binary search from code 32, DONE on the 8th rising CLK edge after the release, FAULT when the search ends at code 0 or 63, GAIN synchronised and held while the search runs (gain_held) |
 | tiara_bias | spice/tiara_bias.spice | the analog top that joins the four blocks |
 
 ## Pins
@@ -47,10 +47,11 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 | IBIAS | input | 10 uA into the pin | reference of the DAC and of the driver current (the pin settles at 1.84 to 2.19 V over the crossings, from `make crossings` on commit 728fc33 with the RF cores extracted) |
 | IREF | input | 100 uA out of the pin | calibration reference, 10 mA target = IREF x Rref / Rsense |
 | CLK | input | VDD_LOGIC | 2 MHz calibration clock. The comparator strobes while CLK is low |
-| RST_N | input | VDD_LOGIC | power-on reset, released on a falling CLK edge |
+| RST_N | input | VDD_LOGIC | power-on reset, asserted and released at any instant |
+| GAIN | input | VDD_LOGIC | gain step, high for the high gain of the specification's rows. cal_sar passes it on as gain_held |
 | DONE, FAULT | output | VDD_LOGIC | the code is held, and the search ended at a rail |
 
-The search starts on the first rising CLK edge after RST_N rises and decides one bit on each later rising edge. DONE rises on the 7th edge, 3.25 us after the reset release at 2 MHz.
+RST_N clears cal_sar at once, and its release reaches the search through two flip-flops clocked by CLK. EN rises on the 2nd rising CLK edge after the release with code 32 under trial, each later rising edge decides one bit, and DONE rises on the 8th rising edge after the release, 3.5 to 4.0 us after it at 2 MHz. A release within the first flip-flop's recovery or removal time of a rising edge (0.33 and 0.22 ns in the slow Liberty) may be taken by that edge or by the next one, so the 8 edges then count from either of them. FAULT rises with DONE whenever the search ends at code 0 or 63. This includes a target that lies less than one step above the current at code 0, for which Iq is within a step of its target.
 
 ## Results
 
@@ -148,7 +149,7 @@ Some decks run outside CI, from bench/crossings.toml, a configuration with the c
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 0.8 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
 
 ### Bias loops
 
@@ -201,48 +202,57 @@ make logic
 
 which calls `signoff sim` on logic_bench and logic_reset, fails if a row is missed and leaves each testbench's log with one line for each case in build/logic/spec/BENCH/tt/. No build step is needed, because tb/run.sh compiles cal_sar from source.
 
-The testbench tb/cal_sar_tb.sv runs cal_sar against the model's tiara_plant with its default parameters, at a 2 MHz CLK with RST_N released on a falling CLK edge. The comparator's target is moved with IREF. It prints `failures`, the number of checks that failed.
+The testbench tb/cal_sar_tb.sv runs cal_sar against the model's tiara_plant with its default parameters, at a 2 MHz CLK. RST_N is released on a falling CLK edge unless a case says otherwise. The comparator's target is moved with IREF. GAIN toggles every 230 ns through every search but the last two, so it changes at least twice within each trial and drifts across every phase of CLK. The testbench prints `failures`, the number of checks that failed.
 
 | Cases | Expected end |
 |---|---|
 | 189 targets, a quarter, a half and three quarters of a step above the Iq of each code from 0 to 62 | the ideal code |
 | 10 targets from a quarter step to 16 steps below code 0 and above code 63, and IREF open | code 0 or 63 with FAULT |
 | CMP stuck at 0 and at 1, forced between plant and cal_sar | code 63 and code 0, both with FAULT |
-| RST_N asserted 99 ns (CLK high) and 349 ns (CLK low) after each of rising edges 1 to 7, then a new search | reset values 1 ns after RST_N falls, then the ideal code |
-| CLK stopped for 5 us after each of rising edges 1 to 6, held high, or held low after the next falling edge | outputs held through the stop, then the ideal code |
+| RST_N asserted 99 ns (CLK high) and 349 ns (CLK low) after each of rising edges 1 to 8, then a new search | reset values 1 ns after RST_N falls, then the ideal code |
+| CLK stopped for 5 us after each of rising edges 1 to 7, held high, or held low after the next falling edge | outputs held through the stop, then the ideal code |
+| RST_N released at 19 phases of CLK: 1, 10, 50 and 100 ps and 1 ns after a rising edge, at eighths of the period, 0.1 ns either side of the falling edge, and 1 ns, 100, 50, 10 and 1 ps before a rising edge | the ideal code, DONE on the 8th rising edge after the release |
+| the bit under trial cleared (trial forced to 0 for 1 ns, then released) 100 ns after each of rising edges 2 to 7, with EN high | EN still high, then the search starts again at code 32 and ends at the ideal code with DONE on rising edge k + 7 after a clear after edge k |
+| GAIN held low through a search | gain_held high up to DONE, low on the 9th rising edge |
+| GAIN stepped after DONE, 1 ps, 0.1 ns, 1 ns, 125 ns, 250 ns, 375 ns, 499.9 ns and 499.999 ns after a rising edge, twice at each phase so that it rises and falls | gain_held follows on the 3rd rising edge after the step |
 
-In every search the testbench checks that no output is X or Z after each rising edge, that EN stays high until DONE, that DONE rises on the 7th rising edge after the release (the specification allows 8 cycles), that the code equals the ideal code and that FAULT is high exactly when the code is 0 or 63. EN must be low with DONE, and code, DONE and FAULT must hold for two more cycles. The ideal code is the largest code whose Iq is at or below the plant's threshold, or code 0 when no code qualifies. Iq is tabulated from the model's own tiara_iq with the half step off, as during a search. The tolerance is zero codes, because the model's comparator has neither noise nor hysteresis and every target lies at least a quarter step from the Iq of a code. A search without DONE counts as failed checks, and a run that has not ended after 50 ms of simulated time prints its figure with one more failure.
+In every search the testbench checks that no output is X or Z after each rising edge, that EN is low after the first rising edge after the release and high from the second until DONE, that DONE rises on the 8th rising edge after the release (the specification allows 8 cycles), that the code equals the ideal code and that FAULT is high exactly when the code is 0 or 63. EN must be low with DONE, and code, DONE and FAULT must hold for two more cycles. gain_held must be high after every rising edge up to and including the one that raises DONE, and reset must set it high. Through the whole run a monitor checks every change of gain_held outside reset: it may change only on a rising CLK edge at which EN was low before the edge and is still low after it.
 
-The reset test tb/cal_sar_reset_tb.sv powers cal_sar up six times, with CLK running, stopped low and stopped high, each with CMP from the plant and with CMP held at X. Every input is X until a case starts. RST_N is then asserted for 2 us and released, on a falling CLK edge when CLK runs, and a stopped CLK starts 1 us after the release. The test prints `unknown_outputs`, the number of output bits (code[5:0], EN, DONE, FAULT) that are X or Z at these instants:
+The targets a quarter, a half and three quarters of a step above the current at code 0 end at code 0 with FAULT, like the targets below code 0. FAULT therefore also marks a target that lies within one step of code 0's current.
+
+A cleared trial holds EN high with no bit under trial, which in a search without a way out keeps DONE low for ever and the DAC's half-step cell off. It can arise from an upset, and in an earlier cal_sar, whose reset was released straight into every flip-flop, from a release close to a rising edge (see the note on the reset release that locks the search). cal_sar restarts the search from code 32 on the next rising edge whenever EN is high and no bit is under trial. The ideal code is the largest code whose Iq is at or below the plant's threshold, or code 0 when no code qualifies. Iq is tabulated from the model's own tiara_iq with the half step off, as during a search. The tolerance is zero codes, because the model's comparator has neither noise nor hysteresis and every target lies at least a quarter step from the Iq of a code. A search without DONE counts as failed checks, and a run that has not ended after 50 ms of simulated time prints its figure with one more failure.
+
+The reset test tb/cal_sar_reset_tb.sv powers cal_sar up nine times: with CLK running, stopped low and stopped high, each with CMP from the plant and with CMP held at X, with CLK running and GAIN held at X, and with CLK running and RST_N released 1 ps before and 1 ps after a rising edge. Every input is X until a case starts. RST_N is then asserted for 2 us and GAIN is driven low, unless the case holds it at X. RST_N is released on a falling CLK edge when CLK runs, unless the case names another instant, and a stopped CLK starts 1 us after the release. The test prints `unknown_outputs`, the number of output bits (code[5:0], EN, DONE, FAULT, gain_held) that are X or Z at these instants:
 
 | Instant | Cases |
 |---|---|
 | 1 ns after RST_N falls | all |
 | at the release of RST_N, and 1 ns after it | all |
 | 1 us after the release, before a stopped CLK starts | CLK stopped |
-| 1 ns after the first rising CLK edge after the release, where the search starts at code 32 without reading CMP | all |
-| 1 ns after rising edges 2 to 9, through DONE and two held cycles | CMP from the plant |
+| 1 ns after rising edges 1 and 2 after the release, which only move the synchroniser and raise EN | all |
+| 1 ns after rising edges 3 to 8, through DONE | CMP from the plant |
+| 1 ns after rising edges 9 and 10, where gain_held takes GAIN | CMP from the plant, GAIN driven |
 
-With CMP at X the code after the second rising edge depends on CMP and is X by design, so those cases end after the first edge. Note that the flip-flops of cal_sar act on an edge of RST_N or CLK, so in simulation a reset that is already low at time zero leaves every output X until the first rising CLK edge. The test therefore drives RST_N low after the inputs have been X, as a pin does while the logic supply comes up.
+With CMP at X the code after the third rising edge depends on CMP and is X by design, so those cases end after the second edge. With GAIN at X, gain_held must stay high through DONE, and it takes the X on the edge after DONE by design. Note that the flip-flops of cal_sar act on an edge of RST_N or CLK, so in simulation a reset that is already low at time zero leaves every output X until the first rising CLK edge. The test therefore drives RST_N low after the inputs have been X, as a pin does while the logic supply comes up.
 
-The planted fault tests/faults/fault_from_undecided_code.patch takes FAULT from the code before bit 0 is decided. It is caught by logic_bench, which then reads `failures = 13` (the searches that end at code 0 or 62), against 0 without it.
+The planted fault tests/faults/fault_from_undecided_code.patch takes FAULT from the code before bit 0 is decided. It is caught by logic_bench, which then reads `failures = 13` (the searches that end at code 0 or 62), against 0 without it (tb/cal_sar_tb.sv built by hand with the patched cal_sar on commit 9eff80b).
 
 | Row | Figure | Limit | Cases |
 |---|---|---|---|
-| logic_bench | 0 | at most 0 | 228 searches, 5578 checks |
-| logic_reset | 0 | at most 0 | 6 power-ups, 52 instants |
+| logic_bench | 0 | at most 0 | 275 cases (259 searches and 16 GAIN steps), 9089 checks |
+| logic_reset | 0 | at most 0 | 9 power-ups, 94 instants |
 
-Both figures come from `make logic` on commit 34cdf36, from RTL in Icarus 13 with the model's plant.
+Both figures come from `signoff sim signoff/tiara.toml logic_bench logic_reset --corner tt` on commit 9eff80b, from RTL in Icarus 13 with the model's plant.
 
 ## Calibration logic flow
 
-flow/run.sh takes cal_sar from rtl/cal_sar.sv to a routed GDS with the stock OpenROAD-flow-scripts in $FLOW_HOME on its ihp-sg13g2 platform, then times the routed block at each corner and prints the figures of the rows logic_setup_slow to logic_route. Run it with:
+flow/run.sh takes cal_sar from rtl/cal_sar.sv to a routed GDS with the stock OpenROAD-flow-scripts in $FLOW_HOME on its ihp-sg13g2 platform, then times the routed block at each corner and prints the figures of the rows logic_setup_slow to logic_route and logic_recovery_slow to logic_removal_fast. Run it with:
 
 ```
 make flow
 ```
 
-It empties and uses build/flow/orfs, or $SIGNOFF_DIR/orfs when signoff runs it as the command bench logic_flow, on FLOW_CORES cores (default 2). `signoff sim signoff/tiara.toml logic_flow --corner tt` runs the same script and judges the five rows. The flow's own `make lvs` fails as installed, and neither DRC nor LVS of this block is a row, so the script calls neither.
+It empties and uses build/flow/orfs, or $SIGNOFF_DIR/orfs when signoff runs it as the command bench logic_flow, on FLOW_CORES cores (default 2). `signoff sim signoff/tiara.toml logic_flow --corner tt` runs the same script and judges the nine rows. The flow's own `make lvs` fails as installed, and neither DRC nor LVS of this block is a row, so the script calls neither.
 
 Yosys reads the SystemVerilog with its built-in slang frontend (SYNTH_HDL_FRONTEND = slang). The flow repairs timing at two corners that span the VDD_LOGIC range:
 
@@ -257,22 +267,28 @@ flow/constraint.sdc holds these constraints:
 |---|---|
 | clk | 500 ns period (2 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
 | cmp | valid 0 to 20 ns after the falling CLK edge, sampled on the next rising edge (the slowest decision in the crossings record took 10.5 ns) |
-| rst_n | asynchronous reset, released 0 to 20 ns after a falling CLK edge, with recovery and removal timed |
-| code, en, done, fault | valid within 20 ns of the rising edge, with 0.2 pF on each code bit (the largest DAC switch gate), 0.02 pF on en and 0.01 pF on done and fault |
+| rst_n, gain | asynchronous, a false path into their synchronisers |
+| code, en, done, fault, gain_held | valid within 20 ns of the rising edge, with 0.2 pF on each code bit (the largest DAC switch gate), 0.02 pF on en and gain_held and 0.01 pF on done and fault |
 
-Every cell and net delay is derated by 5% (late 1.05, early 0.95) in the SDC, so both the flow's repair and the printed slack include it. After the flow, flow/slack.tcl opens the final database with one corner's Liberty alone, reads the SDC and the parasitics that the flow extracted with OpenRCX (the platform has one set of RC rules, used at both corners), fails if a loaded net has no parasitics, and prints the worst setup and hold slack. Recovery and removal of the reset are counted with setup and hold. route_violations is the count in detailed routing's report, which must agree with the router's last count in its log. The script exits non-zero when the flow fails or any figure is missing.
+rst_n only clears the two flip-flops of the reset synchroniser, and gain only reaches the first flip-flop of its own, so neither is timed. OpenSTA's check_setup therefore names gain and rst_n as inputs without an input delay and the D pin of gain's first flip-flop as an unconstrained endpoint. The synchroniser's output clears and releases every other flip-flop. That release leaves a flip-flop just after a rising edge and is timed against the next rising edge (recovery) and against the same edge (removal).
 
-On commit 7473438, `signoff sim signoff/tiara.toml logic_flow --corner tt` took 59 s on 2 cores of the shared machine and read these figures from the routed layout with extracted parasitics:
+Every cell and net delay is derated by 5% (late 1.05, early 0.95) in the SDC, so both the flow's repair and the printed slack include it. After the flow, flow/slack.tcl opens the final database with one corner's Liberty alone, reads the SDC and the parasitics that the flow extracted with OpenRCX (the platform has one set of RC rules, used at both corners), fails if a loaded net has no parasitics, and prints the worst setup and hold slack. It then prints the worst recovery and removal slack (OpenSTA's asynchronous path group, with sta_recovery_removal_checks_enabled set), and fails unless every flip-flop with an asynchronous pin, other than the synchroniser's two, carries both checks. The setup and hold figures also cover these checks, because they are the worst over every path group. route_violations is the count in detailed routing's report, which must agree with the router's last count in its log. The script exits non-zero when the flow fails or any figure is missing.
+
+On commit c5ad916, `signoff sim signoff/tiara.toml logic_flow --corner tt` took 66 s on 2 cores of the shared machine and read these figures from the routed layout with extracted parasitics:
 
 | Figure | Value |
 |---|---|
-| setup_slack_slow_ns | 17.979 ns |
-| hold_slack_slow_ns | 0.404 ns |
-| setup_slack_fast_ns | 19.044 ns |
-| hold_slack_fast_ns | 0.141 ns |
+| setup_slack_slow_ns | 17.994 ns |
+| hold_slack_slow_ns | 0.371 ns |
+| recovery_slack_slow_ns | 498.296 ns |
+| removal_slack_slow_ns | 0.504 ns |
+| setup_slack_fast_ns | 19.054 ns |
+| hold_slack_fast_ns | 0.128 ns |
+| recovery_slack_fast_ns | 499.178 ns |
+| removal_slack_fast_ns | 0.174 ns |
 | route_violations | 0 |
 
-The worst setup paths are the code outputs against their 20 ns budget. The worst hold paths run between registers.
+The worst setup paths are the code outputs against their 20 ns budget. The worst hold paths run between registers, and the worst removal paths from the synchroniser's output to the flip-flops of gain. Recovery and removal were checked at 17 flip-flops at each corner. The release of the synchroniser's own two flip-flops by rst_n is not timed, because rst_n may rise at any instant. A release within their recovery or removal window can leave the first one metastable, and the second one then has a whole CLK period for it to resolve. The same holds for gain. The flow can't rate this: the kit's Liberty gives no resolution time, so no figure covers the metastability of either synchroniser. EN is the AND of the synchroniser's output and the inverse of DONE, and DONE is cleared by that output, so EN can't pulse when RST_N falls. Static timing does not check this either.
 
 ## Repository
 

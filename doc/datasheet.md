@@ -17,7 +17,8 @@ Every on-chip ground leaves through the one VSS pin. Every figure below was take
 | IBIAS | input | 10 uA into the pin | reference of the DAC and of the driver current |
 | IREF | input | 100 uA out of the pin | calibration reference |
 | CLK | input | VDD_LOGIC | calibration clock, 2 MHz |
-| RST_N | input | VDD_LOGIC | reset, active low |
+| RST_N | input | VDD_LOGIC | reset, active low, asserted and released at any instant |
+| GAIN | input | VDD_LOGIC | gain step, high for the high gain of every figure in this datasheet |
 | DONE | output | VDD_LOGIC | high once the search has ended and the code is held |
 | FAULT | output | VDD_LOGIC | high with DONE when the search ended at code 0 or 63 |
 
@@ -40,15 +41,19 @@ At most 1 nF may be placed on VCCPA. The comparator reads the drop across Rsense
 
 ## Start-up and calibration
 
-Hold RST_N low while the supplies come up, and release it on a falling CLK edge once they are within range. In every bench the supplies ramp from zero in 0.5 us and RST_N is released at 1.25 us. The self-biased blocks (the driver's current source, the cascode bias, the DAC's mirror and follower loop) settle within 1.02 us of the start of the ramp at every crossing, and a 50 ns supply ramp calibrates as well as a 0.5 us one (startup and calibration_ramp_fast benches of `make crossings` on commit 728fc33, before the gain-setting resistors moved to rppd and not run again since, RF cores extracted). A release 0.75 us after the supplies have reached their range is therefore enough.
+Hold RST_N low while the supplies come up, and release it once they are within range. RST_N may be released at any instant, with no relation to CLK, because the logic synchronises its release. The code stays at 32 with the DAC's half-step cell on until the search starts, and the comparator takes its first decision at least 0.75 us after the release (below). The self-biased blocks (the driver's current source, the cascode bias, the DAC's mirror and follower loop) settle within 1.02 us of the start of a 0.5 us supply ramp at every crossing, and a 50 ns supply ramp calibrates as well as a 0.5 us one (startup and calibration_ramp_fast benches of `make crossings` on commit 728fc33, before the gain-setting resistors moved to rppd and not run again since, RF cores extracted). A release at the end of a 0.5 us ramp therefore leaves the blocks settled before the first decision. In every bench the supplies ramp from zero in 0.5 us and RST_N is released at 0.8 us.
 
-The search starts at code 32 on the first rising CLK edge after RST_N rises, and decides one bit on each later rising edge. The comparator strobes while CLK is low and its SR latch holds each decision from the falling edge until the next one, so cal_sar reads a settled decision at the rising edge. A half-step cell of the DAC is off while the search runs and on once it ends, which centres the result on the target. DONE rises on the 7th rising edge, 3.25 us after the release at 2 MHz, and the code is held until RST_N falls again. FAULT rises with DONE when the search ended at code 0 or 63, which means that the target was out of the DAC's range (for example with IREF open).
+RST_N clears the logic at once. Its release passes through two flip-flops clocked by CLK, and the second one raises EN on the 2nd rising CLK edge after the release, with code 32 under trial. The comparator strobes while CLK is low and EN is high, and its SR latch holds each decision from the falling edge until the next one, so the logic reads a settled decision at the next rising edge. Each rising edge from the 3rd to the 8th decides one bit, from bit 5 down to bit 0. DONE rises on the 8th rising edge after the release, 3.5 to 4.0 us after it at 2 MHz, and the code is held until RST_N falls again. A release within the recovery or removal time of the first flip-flop (0.33 and 0.22 ns in the kit's slow Liberty) may be taken by the rising edge that it straddles or by the next one, so DONE then rises on the 8th edge counted from either. A half-step cell of the DAC is off while EN is high and on once the search ends, which centres the result on the target. Should the logic ever hold EN high with no bit under trial, for example after an upset, it restarts the search at code 32 on the next rising edge.
+
+FAULT rises with DONE whenever the search ends at code 0 or 63. It marks a target outside the DAC's range (for example with IREF open or CMP stuck), but also a target that lies less than one step above the current at code 0. The search ends at code 0 whenever the target is below the current at code 1, so in that case FAULT is high although Iq is within one step of its target. Likewise every target above the current at code 63 ends there with FAULT.
+
+GAIN is synchronised by two flip-flops clocked by CLK and reaches the amplifier only while no search runs. Reset sets the high gain, and a search never sees a gain step: a level on GAIN is taken on a rising CLK edge only once DONE is high, that is, from the 9th rising edge after the release on. After DONE, a change of GAIN reaches the amplifier on the 3rd rising CLK edge after it (or on the 4th for a change within the setup time of an edge).
 
 Iq is not trimmed again after DONE. With the code held, Iq drifts by about 0.046% per kelvin (from 3.43% below to 3.23% above its target from -40 to 105 C after a calibration at 27 C, drift bench at tt of `make crossings` on commit 728fc33, before the gain-setting resistors moved to rppd and not run again since, RF cores extracted).
 
 ## Typical performance
 
-These figures come from the clean-clone CI run of commit f9211b6 described under Results, at tt (3.3 V, 27 C, VDD_LOGIC 1.2 V), with pa_driver and pa_output simulated from their extraction and bias_dac and sense_comparator as schematics.
+These figures come from the clean-clone CI run of commit f9211b6 described under Results, at tt (3.3 V, 27 C, VDD_LOGIC 1.2 V), with pa_driver and pa_output simulated from their extraction and bias_dac and sense_comparator as schematics. The search length is the exception. It comes from the calibration bench at tt on commit 34423ed (see the calibration plot below), after the reset synchroniser added one cycle.
 
 | Parameter | Typical | Worst over the corners | Limit |
 |---|---|---|---|
@@ -59,7 +64,7 @@ These figures come from the clean-clone CI run of commit f9211b6 described under
 | HD2 at 3 dB below P1dB | -33.8 dBc | | stretch target -35 dBc, missed |
 | Gain once calibrated | 18.64 dB | 16.73 dB (ss_cold) | at least 15 dB |
 | Iq after calibration | 0.30% below 10 mA | 1.39% below (mismatch sample 9) | within 6% |
-| Search length | 7 cycles | 7 cycles | at most 8 |
+| Search length | 8 cycles | | at most 8 |
 
 ![S21, S11 and mu against frequency](datasheet_sparam.png)
 
@@ -75,7 +80,7 @@ Iq against the DAC code at IBIAS = 10 uA, from the model bench's block run of bi
 
 ![Calibration at tt](datasheet_calibration.png)
 
-The calibration at tt: the supplies ramp in 0.5 us, RST_N is released at 1.25 us, the search runs from 1.5 us and DONE rises at 4.5 us. Iq is read 0.25 us later and the -25 dBm tone then runs for 20 periods.
+The calibration at tt: the supplies ramp in 0.5 us, RST_N is released at 0.8 us, EN rises at 1.5 us, the first decision is taken at 2.0 us and DONE rises at 4.5 us. Iq is read 0.25 us later and the -25 dBm tone then runs for 20 periods. The plot comes from `signoff sim signoff/tiara.toml calibration --corner tt` on commit 34423ed, which read done 1, search_cycles 8, an Iq error of -0.295% (-0.287% at code 32 before the search) and a gain of 18.64 dB. In that run Iq at code 32 averaged 9.978 mA from 1.00 to 1.05 us and 9.971 mA from 1.40 to 1.45 us, so the bias had settled before EN rose.
 
 ## Results
 
@@ -148,6 +153,8 @@ The calibration bench caps its step at 0.5 ns. Its tone gain at tt (19.348 dB) i
 ### Calibration logic
 
 cal_sar met its self-checking testbench (228 searches against the model's plant, 0 failures) and the reset test (0 unknown output bits) in Icarus, and went through the stock OpenROAD flow for ihp-sg13g2 with no routing violation. With a 5% derate the worst setup slack is 17.98 ns at the slow corner (1.08 V, 125 C) and 19.04 ns at the fast one (1.32 V, -40 C), and the worst hold slack 0.40 and 0.14 ns.
+
+The reset synchroniser and the GAIN path were added after that run. With them, the testbench ran 275 cases with 0 failures and the reset test read 0 unknown output bits (`signoff sim signoff/tiara.toml logic_bench logic_reset --corner tt` on commit 9eff80b). The flow then read a worst setup slack of 17.99 and 19.05 ns, a worst hold slack of 0.37 and 0.13 ns, a worst recovery slack of 498.30 and 499.18 ns and a worst removal slack of 0.50 and 0.17 ns at the slow and fast corners, with no routing violation (`signoff sim signoff/tiara.toml logic_flow --corner tt` on commit c5ad916).
 
 ## Ground return and load
 
