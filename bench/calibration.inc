@@ -21,7 +21,7 @@
 
 * IP and board
 xdut RFIN RFOUT VCC VCCPA VSS VDD_LOGIC IBIAS IREF
-+ code5 code4 code3 code2 code1 code0 CLK en CMP tiara_bias
++ code5 code4 code3 code2 code1 code0 CLK en CMP gain_held tiara_bias
 xboard RFSRC RFIN RFOUT RFLOAD VCC VCCPA VSS VDD_LOGIC IBIAS IREF board ramp=1 iref={iref_value} lgnd={lgnd}
 + ibias={ibias_value} tramp={ramp_time}
 
