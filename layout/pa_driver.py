@@ -26,6 +26,22 @@ SIZE = {
     "XMP1": dict(w=1297.2, l=1, ng=47),
     "XCPB": dict(w=26, l=26),
     "XRDMP": dict(w=9, l=6.66),
+    "XCGO": dict(w=50, l=50),
+    "XRGO": dict(w=10, l=0.8),
+    "XMGO": dict(w=60, l=0.45, ng=8),
+    "XRKO": dict(w=0.5, l=7.5),
+    "XCGB": dict(w=50, l=50),
+    "XRGB": dict(w=4, l=2.4),
+    "XMGB": dict(w=30, l=0.45, ng=4),
+    "XRKB": dict(w=0.5, l=7.5),
+    "XMGIP": dict(w=4, l=0.5, ng=1),
+    "XMGIN": dict(w=2, l=0.5, ng=1),
+    "XMLSP1": dict(w=1, l=1, ng=1),
+    "XMLSP2": dict(w=1, l=1, ng=1),
+    "XMLSN1": dict(w=4, l=0.5, ng=1),
+    "XMLSN2": dict(w=4, l=0.5, ng=1),
+    "XMGDP": dict(w=2, l=1, ng=1),
+    "XMGDN": dict(w=1, l=1, ng=1),
 }
 HBT_CELLS = 4
 
@@ -320,6 +336,204 @@ while x < RIGHT - 2.0:
     place(p_tap, x, VSS_BAR[0] + 1.0)
     x += 20.0
 label("M2", "VSS", Q_MIDDLE, sum(VSS_BAR) / 2, port=True)
+
+
+def nmos_row(name, x0, y0, gate_left, source_end, drain_end):
+    """Draw an NMOS with its gates joined below, sources down on Metal2 to source_end and drains up to drain_end."""
+    size = SIZE[name]
+    fingers, length = size["ng"], size["l"]
+    pitch = length + 0.38
+    place(pcell("nmosHV", **size), x0, y0)
+    height = size["w"] / fingers
+    last_gate = x0 + 0.34 + length + (fingers - 1) * pitch
+
+    # Poly bar under the gates, a contact under each finger, Metal1 gate line out to the left
+    box(None, x0 + 0.34, y0 - 0.9, last_gate, y0 - 0.18, purpose=POLY)
+    contacts = top.shapes(layout.layer(*CONTACT))
+    for finger in range(fingers):
+        x = x0 + 0.34 + length / 2 - 0.08 + finger * pitch
+        contacts.insert(pya.DBox(snap(x), snap(y0 - 0.71), snap(x + 0.16), snap(y0 - 0.55)))
+    box("M1", gate_left, y0 - 0.79, last_gate, y0 - 0.47)
+
+    # Each strip doubled on Metal2 along its whole length
+    for strip in range(fingers + 1):
+        x = x0 + 0.15 + strip * pitch
+        box("M1", x - 0.145, y0, x + 0.145, y0 + height)
+        via_array("M1", x - 0.145, y0, x + 0.145, y0 + height, inset_x=0.05)
+        if strip % 2 == 0:
+            box("M2", x - 0.145, source_end, x + 0.145, y0 + height)
+        else:
+            box("M2", x - 0.145, y0, x + 0.145, drain_end)
+    return x0 + fingers * pitch + 0.3
+
+
+# Low-gain step, floor plan
+OUT_SWITCH = (273.0, 50.0)
+BASE_SWITCH = 64.0
+BASE_GATE_RISER = (60.0, 61.0)
+GSW_RUN = (9.0, 10.0)
+GSW_RISER = (1.0, 2.0)
+VSS_STRAP = (143.5, 145.5)
+STRAP_END = 72.5
+NMOS_TOP = 154.5
+PMOS_BOTTOM = 162.0
+TRACK = {"gsw": 156.0, "ghigh": 157.0, "glow": 158.0, "gainb": 159.0, "GAIN": 160.0}
+TRACK_HEIGHT = 0.4
+VDD_LOGIC_LINE = (168.0, 169.2)
+
+# OUT branch MIM above XCL, its top plate on the OUT bar
+cgo = mim("XCGO", 216.0, 70.0)
+top_plate(cgo, 216.0, 110.0, 236.0, OUT_BAR[1])  # 10 mA peak, 20 um TopMetal2
+print(f"pa_driver: XCGO to OUT, vias {vias(216.0, 110.0, 236.0, OUT_BAR[1])}")
+
+# XRGO right of the bottom plate's corner, gout on Metal5
+rgo = resistor("rppd", "XRGO", OUT_SWITCH[0] - 1.0, OUT_SWITCH[1] + 15.0)
+pad = end_pad(rgo["top"], "M5", +1)  # 10 mA peak, 9.96 um Metal1 to Metal5
+print(f"pa_driver: XRGO to gout, vias {vias(*pad)}")
+box("M5", pad[0], pad[1], pad[2], cgo[1] + 4.0)  # 10 mA peak, 9.96 um Metal5
+box("M5", cgo[2] - 1.0, cgo[1] - 4.0, pad[2], cgo[1] + 4.0)
+pad = end_pad(rgo["bottom"], "M2", -1)  # 10 mA peak, 9.96 um Metal1 and Metal2
+print(f"pa_driver: XRGO to gosw, vias {vias(*pad)}")
+
+# OUT switch under XRGO, drains up to it and sources down to the VSS bar
+x, y = OUT_SWITCH
+switch_right = nmos_row("XMGO", x, y, x - 3.5, y - 0.3, y + 7.8)
+box("M2", x - 1.0, y + 7.8, switch_right + 6.0, rgo["bottom"][3])  # 10 mA peak, 7 um Metal2
+box("M2", x - 2.2, VSS_BAR[1] - 1.0, switch_right + 6.0, y - 0.3)  # 10 mA peak, 15 um Metal2
+
+# Tie the substrate either side of the OUT switch to its source block
+for x_tie in (x - 2.2, switch_right + 1.0):
+    place(pcell("ptap1", w=1, l=7.5), x_tie, y)
+    via_array("M1", x_tie, y + 0.1, x_tie + 1.0, y + 7.4, inset_x=0.1)
+    box("M2", x_tie, y - 0.5, x_tie + 1.0, y + 7.5)
+
+# Keeper from gosw to the source block
+keeper = resistor("rhigh", "XRKO", switch_right + 5.0, y - 1.0)
+box("M1", keeper["bottom"][0], y - 2.1, keeper["bottom"][2], keeper["bottom"][3])
+via_array("M1", keeper["bottom"][0], y - 2.1, keeper["bottom"][2], y - 1.2)
+box("M1", keeper["top"][0], keeper["top"][1], keeper["top"][2], y + 9.0)
+via_array("M1", keeper["top"][0], y + 7.9, keeper["top"][2], y + 9.0)
+
+# Base branch MIM above XCF, its top plate down onto XCF's bottom plate
+cgb = mim("XCGB", 80.0, 89.0)
+base_tap = (100.0, 83.5, 106.0, 87.5)
+box("M5", base_tap[0], cf[3], base_tap[2], base_tap[3] + 0.5)
+box("TM1", *base_tap)
+via_array("M5", *base_tap)
+via_array("TM1", *base_tap)
+top_plate(cgb, base_tap[0], base_tap[1], base_tap[2], cgb[1] + 6.0)
+
+# XRGB beside the bottom plate's upper corner, gbase on Metal5
+rgb = resistor("rppd", "XRGB", STRAP_END + 0.5, 148.0)
+pad = end_pad(rgb["bottom"], "M5", -1)
+box("M5", pad[0], cgb[3], cgb[0] + 1.0, pad[3])
+pad = end_pad(rgb["top"], "M2", +1)
+gbsw_bar = (NMOS_TOP + 0.5, NMOS_TOP + 1.5)
+box("M2", pad[0], pad[1], pad[2], gbsw_bar[1])
+
+# Base switch beside the level shifter, on the same VSS strap
+y_gate = NMOS_TOP - SIZE["XMGB"]["w"] / SIZE["XMGB"]["ng"]
+nmos_row("XMGB", BASE_SWITCH, y_gate, BASE_GATE_RISER[0], VSS_STRAP[1], gbsw_bar[0])
+box("M2", BASE_SWITCH, gbsw_bar[0], pad[2], gbsw_bar[1])
+keeper = resistor("rhigh", "XRKB", 69.5, NMOS_TOP - SIZE["XRKB"]["l"])
+box("M1", keeper["bottom"][0], VSS_STRAP[1] - 0.5, keeper["bottom"][2], keeper["bottom"][3])
+box("M1", keeper["top"][0], keeper["top"][1], keeper["top"][2], gbsw_bar[1] - 0.1)
+via_array("M1", keeper["top"][0], gbsw_bar[0], keeper["top"][2], gbsw_bar[1] - 0.1)
+
+# Feed the VSS strap and its substrate ties up the left edge
+stack("M1", "M2", LEFT, VSS_STRAP[0], STRAP_END, VSS_STRAP[1])
+box("M2", LEFT, VSS_BAR[1] - 1.0, LEFT + 4.0, VSS_STRAP[1])
+place(pcell("ptap1", w=66, l=1), LEFT + 5.0, VSS_STRAP[0] + 0.5)
+
+# Level shifter, NMOS below and PMOS above the gate tracks
+stubs = {net: [] for net in TRACK}
+
+
+def logic_mos(kind, name, x0, gate, drain, source_end):
+    """Place a one-finger hv MOS with its gate and drain on Metal2 stubs to their tracks and its source strip outward."""
+    size = SIZE[name]
+    width, length = size["w"], size["l"]
+    nmos = kind == "nmosHV"
+    y0 = NMOS_TOP - width if nmos else PMOS_BOTTOM
+    place(pcell(kind, **size), x0, y0)
+    toward = 1 if nmos else -1
+    edge = y0 + width if nmos else y0
+
+    # Gate head with one contact, beyond the active edge that faces the tracks
+    x_gate = x0 + 0.34 + length / 2
+    y_contact = edge + toward * 0.38
+    box(None, x0 + 0.34, edge + toward * 0.1, x0 + 0.34 + length, y_contact + toward * 0.15, purpose=POLY)
+    top.shapes(layout.layer(*CONTACT)).insert(
+        pya.DBox(snap(x_gate - 0.08), snap(y_contact - 0.08), snap(x_gate + 0.08), snap(y_contact + 0.08)))
+    box("M1", x_gate - 0.16, y_contact - 0.15, x_gate + 0.16, y_contact + 0.15)
+    via_array("M1", x_gate - 0.16, y_contact - 0.15, x_gate + 0.16, y_contact + 0.15, inset_x=0.02, inset_y=0.02)
+    stubs[gate].append((x_gate, y_contact - toward * 0.15, toward))
+
+    # Drain strip widened for its via column
+    x_drain = x0 + length + 0.53
+    box("M1", x_drain - 0.145, y0, x_drain + 0.145, y0 + width)
+    via_array("M1", x_drain - 0.145, y0, x_drain + 0.145, y0 + width, inset_x=0.05)
+    stubs[drain].append((x_drain, y0 if nmos else y0 + width, toward))
+
+    # Source strip away from the tracks
+    box("M1", x0 + 0.07, min(source_end, edge - toward * width), x0 + 0.23, max(source_end, edge - toward * width))
+
+
+COLUMN = {"A": 8.0, "B": 13.0, "C": 18.0, "D": 23.0}
+PMOS_SHIFT = 2.4
+vcc_source = VCC_BAR[0] + 0.5
+vss_source = VSS_STRAP[1] - 0.5
+logic_mos("nmosHV", "XMGIN", COLUMN["A"], "GAIN", "gainb", vss_source)
+logic_mos("pmosHV", "XMGIP", COLUMN["A"] + PMOS_SHIFT, "GAIN", "gainb", VDD_LOGIC_LINE[1])
+logic_mos("nmosHV", "XMLSN1", COLUMN["B"], "GAIN", "glow", vss_source)
+logic_mos("pmosHV", "XMLSP1", COLUMN["B"] + PMOS_SHIFT, "ghigh", "glow", vcc_source)
+logic_mos("nmosHV", "XMLSN2", COLUMN["C"], "gainb", "ghigh", vss_source)
+logic_mos("pmosHV", "XMLSP2", COLUMN["C"] + PMOS_SHIFT, "glow", "ghigh", vcc_source)
+logic_mos("nmosHV", "XMGDN", COLUMN["D"], "ghigh", "gsw", vss_source)
+logic_mos("pmosHV", "XMGDP", COLUMN["D"] + PMOS_SHIFT, "ghigh", "gsw", vcc_source)
+
+# Run the stubs on Metal2 to the tracks on Metal3
+for net, y in TRACK.items():
+    ends = [x for x, _, _ in stubs[net]]
+    for x, start, toward in stubs[net]:
+        box("M2", x - 0.1, start, x + 0.1, y + TRACK_HEIGHT if toward > 0 else y)
+        via_array("M2", x - 0.1, y, x + 0.1, y + TRACK_HEIGHT)
+    if net == "gsw":
+        ends += [GSW_RISER[0], BASE_GATE_RISER[1]]
+    box("M3", min(ends) - 0.3, y, max(ends) + 0.3, y + TRACK_HEIGHT)
+
+# Widen the GAIN track under its pin
+box("M3", LEFT, TRACK["GAIN"] - 0.3, LEFT + 1.6, TRACK["GAIN"] + 0.7)
+box("M3", LEFT, TRACK["GAIN"], COLUMN["A"] + 1.0, TRACK["GAIN"] + TRACK_HEIGHT)
+label("M3", "GAIN", LEFT + 1.0, TRACK["GAIN"] + 0.2, port=True)
+
+# Feed the input inverter's source and its own well tap from the VDD_LOGIC line
+box("M2", LEFT, VDD_LOGIC_LINE[0], COLUMN["A"] + PMOS_SHIFT + 0.5, VDD_LOGIC_LINE[1])
+label("M2", "VDD_LOGIC", LEFT + 1.0, sum(VDD_LOGIC_LINE) / 2, port=True)
+x_source = COLUMN["A"] + PMOS_SHIFT + 0.15
+box("M1", x_source - 0.145, VDD_LOGIC_LINE[0], x_source + 0.145, VDD_LOGIC_LINE[1])
+via_array("M1", x_source - 0.145, VDD_LOGIC_LINE[0], x_source + 0.145, VDD_LOGIC_LINE[1], inset_x=0.05)
+x_tap = COLUMN["A"] - 1.5
+place(pcell("ntap1", w=1, l=1), x_tap, PMOS_BOTTOM + 2.0)
+box("M1", x_tap + 0.08, PMOS_BOTTOM + 2.03, x_tap + 0.92, VDD_LOGIC_LINE[1])
+via_array("M1", x_tap + 0.08, VDD_LOGIC_LINE[0], x_tap + 0.92, VDD_LOGIC_LINE[1])
+
+# Keep the two wells 2 um apart, the kit's least for wells on different nets, and tie the VCC one under the VCC bar
+box(None, x_tap - 0.7, PMOS_BOTTOM - 1.0, COLUMN["A"] + PMOS_SHIFT + 1.8, VDD_LOGIC_LINE[1] + 0.8, purpose=NWELL)
+box(None, COLUMN["B"] + PMOS_SHIFT - 1.2, PMOS_BOTTOM - 1.0, COLUMN["D"] + PMOS_SHIFT + 2.6, VCC_BAR[0] + 3.5,
+    purpose=NWELL)
+for column in "BCD":
+    place(pcell("ntap1", w=1, l=1), COLUMN[column] + PMOS_SHIFT, VCC_BAR[0] + 1.5)
+
+# Take gsw down the left edge and along the VSS bar to the OUT switch, and across to the base switch
+box("M4", GSW_RISER[0], GSW_RUN[0], GSW_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
+via_array("M3", GSW_RISER[0], TRACK["gsw"], GSW_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
+box("M4", GSW_RISER[0], GSW_RUN[0], OUT_SWITCH[0] - 2.5, GSW_RUN[1])
+stack("M1", "M4", OUT_SWITCH[0] - 3.5, OUT_SWITCH[1] - 1.1, OUT_SWITCH[0] - 2.5, OUT_SWITCH[1] - 0.1)
+box("M4", OUT_SWITCH[0] - 3.5, GSW_RUN[0], OUT_SWITCH[0] - 2.5, OUT_SWITCH[1] - 0.1)
+stack("M1", "M4", BASE_GATE_RISER[0], y_gate - 1.0, BASE_GATE_RISER[1], y_gate)
+box("M4", BASE_GATE_RISER[0], y_gate - 1.0, BASE_GATE_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
+via_array("M3", BASE_GATE_RISER[0], TRACK["gsw"], BASE_GATE_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
 
 no_fill()
 write(OUTPUT)
