@@ -4,8 +4,8 @@ import sys
 
 import pya
 
-from drawing import (CONTACT, NWELL, POLY, THICK_OXIDE, VIA, begin, box, fixed_npn, label, layout, no_fill, pcell,
-                     place, snap, stack, via_array, write)
+from drawing import (CONTACT, NWELL, POLY, STACK, THICK_OXIDE, VIA, begin, box, fixed_npn, label, layout, no_fill,
+                     pcell, place, snap, stack, via_array, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_driver.gds"
 
@@ -338,8 +338,8 @@ while x < RIGHT - 2.0:
 label("M2", "VSS", Q_MIDDLE, sum(VSS_BAR) / 2, port=True)
 
 
-def nmos_row(name, x0, y0, gate_left, source_end, drain_end):
-    """Draw an NMOS with its gates joined below, sources down on Metal2 to source_end and drains up to drain_end."""
+def nmos_row(name, x0, y0, gate_left, source_end, drain_end, upper):
+    """Draw an NMOS with its gates joined below, sources down to source_end and drains up to drain_end."""
     size = SIZE[name]
     fingers, length = size["ng"], size["l"]
     pitch = length + 0.38
@@ -355,15 +355,17 @@ def nmos_row(name, x0, y0, gate_left, source_end, drain_end):
         contacts.insert(pya.DBox(snap(x), snap(y0 - 0.71), snap(x + 0.16), snap(y0 - 0.55)))
     box("M1", gate_left, y0 - 0.79, last_gate, y0 - 0.47)
 
-    # Each strip doubled on Metal2 along its whole length
+    # Stack every strip up to upper along its whole length, because the strips between two fingers carry most
+    metals = STACK[:STACK.index(upper) + 1]
     for strip in range(fingers + 1):
         x = x0 + 0.15 + strip * pitch
         box("M1", x - 0.145, y0, x + 0.145, y0 + height)
-        via_array("M1", x - 0.145, y0, x + 0.145, y0 + height, inset_x=0.05)
-        if strip % 2 == 0:
-            box("M2", x - 0.145, source_end, x + 0.145, y0 + height)
-        else:
-            box("M2", x - 0.145, y0, x + 0.145, drain_end)
+        for lower, metal in zip(metals, metals[1:]):
+            via_array(lower, x - 0.145, y0, x + 0.145, y0 + height, inset_x=0.05)
+            if strip % 2 == 0:
+                box(metal, x - 0.145, source_end, x + 0.145, y0 + height)
+            else:
+                box(metal, x - 0.145, y0, x + 0.145, drain_end)
     return x0 + fingers * pitch + 0.3
 
 
@@ -383,23 +385,24 @@ VDD_LOGIC_LINE = (168.0, 169.2)
 
 # OUT branch MIM above XCL, its top plate on the OUT bar
 cgo = mim("XCGO", 216.0, 70.0)
-top_plate(cgo, 216.0, 110.0, 236.0, OUT_BAR[1])  # 10 mA peak, 20 um TopMetal2
+top_plate(cgo, 216.0, 110.0, 236.0, OUT_BAR[1])  # 5.9 mA peak, 20 um TopMetal2 and 36 TopVia2
 print(f"pa_driver: XCGO to OUT, vias {vias(216.0, 110.0, 236.0, OUT_BAR[1])}")
 
 # XRGO right of the bottom plate's corner, gout on Metal5
 rgo = resistor("rppd", "XRGO", OUT_SWITCH[0] - 1.0, OUT_SWITCH[1] + 15.0)
-pad = end_pad(rgo["top"], "M5", +1)  # 10 mA peak, 9.96 um Metal1 to Metal5
+pad = end_pad(rgo["top"], "M5", +1)  # 5.9 mA peak, 9.96 um Metal1 to Metal5, 84 vias a level
 print(f"pa_driver: XRGO to gout, vias {vias(*pad)}")
-box("M5", pad[0], pad[1], pad[2], cgo[1] + 4.0)  # 10 mA peak, 9.96 um Metal5
-box("M5", cgo[2] - 1.0, cgo[1] - 4.0, pad[2], cgo[1] + 4.0)
-pad = end_pad(rgo["bottom"], "M2", -1)  # 10 mA peak, 9.96 um Metal1 and Metal2
+box("M5", pad[0], pad[1], pad[2], cgo[1] + 4.0)  # 5.9 mA peak, 9.96 um Metal5
+box("M5", cgo[2] - 1.0, cgo[1] - 4.0, pad[2], cgo[1] + 4.0)  # 5.9 mA peak, 8 um Metal5
+pad = end_pad(rgo["bottom"], "M2", -1)  # 5.9 mA peak, 84 Via1
 print(f"pa_driver: XRGO to gosw, vias {vias(*pad)}")
 
 # OUT switch under XRGO, drains up to it and sources down to the VSS bar
 x, y = OUT_SWITCH
-switch_right = nmos_row("XMGO", x, y, x - 3.5, y - 0.3, y + 7.8)
-box("M2", x - 1.0, y + 7.8, switch_right + 6.0, rgo["bottom"][3])  # 10 mA peak, 7 um Metal2
-box("M2", x - 2.2, VSS_BAR[1] - 1.0, switch_right + 6.0, y - 0.3)  # 10 mA peak, 15 um Metal2
+switch_right = nmos_row("XMGO", x, y, x - 3.5, y - 0.3, y + 7.8, "M3")  # 1.5 mA peak, inner strips to Metal3
+stack("M2", "M3", x - 1.0, y + 7.8, switch_right + 6.0, rgo["bottom"][3])  # 5.9 mA peak, 10 um Metal2 and Metal3
+box("M2", x - 2.2, VSS_BAR[1] - 1.0, switch_right + 6.0, y - 0.3)  # 5.9 mA peak, 15 um Metal2
+stack("M2", "M3", x - 1.0, y - 3.3, switch_right, y - 0.3)
 
 # Tie the substrate either side of the OUT switch to its source block
 for x_tie in (x - 2.2, switch_right + 1.0):
@@ -407,7 +410,7 @@ for x_tie in (x - 2.2, switch_right + 1.0):
     via_array("M1", x_tie, y + 0.1, x_tie + 1.0, y + 7.4, inset_x=0.1)
     box("M2", x_tie, y - 0.5, x_tie + 1.0, y + 7.5)
 
-# Keeper from gosw to the source block
+# Keeper from gosw to the source block, 20 uA peak
 keeper = resistor("rhigh", "XRKO", switch_right + 5.0, y - 1.0)
 box("M1", keeper["bottom"][0], y - 2.1, keeper["bottom"][2], keeper["bottom"][3])
 via_array("M1", keeper["bottom"][0], y - 2.1, keeper["bottom"][2], y - 1.2)
@@ -425,24 +428,25 @@ top_plate(cgb, base_tap[0], base_tap[1], base_tap[2], cgb[1] + 6.0)
 
 # XRGB beside the bottom plate's upper corner, gbase on Metal5
 rgb = resistor("rppd", "XRGB", STRAP_END + 0.5, 148.0)
-pad = end_pad(rgb["bottom"], "M5", -1)
-box("M5", pad[0], cgb[3], cgb[0] + 1.0, pad[3])
-pad = end_pad(rgb["top"], "M2", +1)
-gbsw_bar = (NMOS_TOP + 0.5, NMOS_TOP + 1.5)
-box("M2", pad[0], pad[1], pad[2], gbsw_bar[1])
+pad = end_pad(rgb["bottom"], "M5", -1)  # 2.9 mA peak, 32 vias a level
+box("M5", pad[0], cgb[3], cgb[0] + 1.0, pad[3])  # 2.9 mA peak, 8 um Metal5
+pad = end_pad(rgb["top"], "M2", +1)  # 2.9 mA peak, 32 Via1
+gbsw_bar = (NMOS_TOP + 0.5, NMOS_TOP + 2.5)
+box("M2", pad[0], pad[1], pad[2], gbsw_bar[1])  # 2.9 mA peak, 3.96 um Metal2
 
 # Base switch beside the level shifter, on the same VSS strap
 y_gate = NMOS_TOP - SIZE["XMGB"]["w"] / SIZE["XMGB"]["ng"]
-nmos_row("XMGB", BASE_SWITCH, y_gate, BASE_GATE_RISER[0], VSS_STRAP[1], gbsw_bar[0])
-box("M2", BASE_SWITCH, gbsw_bar[0], pad[2], gbsw_bar[1])
+switch_right = nmos_row("XMGB", BASE_SWITCH, y_gate, BASE_GATE_RISER[0], VSS_STRAP[1], gbsw_bar[0], "M3")  # 1.5 mA peak
+stack("M2", "M3", BASE_SWITCH, gbsw_bar[0], pad[2], gbsw_bar[1])  # 2.9 mA peak, 2 um Metal2 and Metal3
+stack("M2", "M3", BASE_SWITCH - 0.3, VSS_STRAP[0], switch_right, VSS_STRAP[1])  # 2.9 mA peak, 32 Via2
 keeper = resistor("rhigh", "XRKB", 69.5, NMOS_TOP - SIZE["XRKB"]["l"])
 box("M1", keeper["bottom"][0], VSS_STRAP[1] - 0.5, keeper["bottom"][2], keeper["bottom"][3])
 box("M1", keeper["top"][0], keeper["top"][1], keeper["top"][2], gbsw_bar[1] - 0.1)
 via_array("M1", keeper["top"][0], gbsw_bar[0], keeper["top"][2], gbsw_bar[1] - 0.1)
 
 # Feed the VSS strap and its substrate ties up the left edge
-stack("M1", "M2", LEFT, VSS_STRAP[0], STRAP_END, VSS_STRAP[1])
-box("M2", LEFT, VSS_BAR[1] - 1.0, LEFT + 4.0, VSS_STRAP[1])
+stack("M1", "M2", LEFT, VSS_STRAP[0], STRAP_END, VSS_STRAP[1])  # 2.9 mA peak, 2 um Metal1 and Metal2
+box("M2", LEFT, VSS_BAR[1] - 1.0, LEFT + 4.0, VSS_STRAP[1])  # 2.9 mA peak, 4 um Metal2
 place(pcell("ptap1", w=66, l=1), LEFT + 5.0, VSS_STRAP[0] + 0.5)
 
 # Level shifter, NMOS below and PMOS above the gate tracks
@@ -450,7 +454,7 @@ stubs = {net: [] for net in TRACK}
 
 
 def logic_mos(kind, name, x0, gate, drain, source_end):
-    """Place a one-finger hv MOS with its gate and drain on Metal2 stubs to their tracks and its source strip outward."""
+    """Place a one-finger hv MOS, its gate and drain on Metal2 stubs to their tracks and its source strip outward."""
     size = SIZE[name]
     width, length = size["w"], size["l"]
     nmos = kind == "nmosHV"
@@ -526,7 +530,7 @@ for column in "BCD":
     place(pcell("ntap1", w=1, l=1), COLUMN[column] + PMOS_SHIFT, VCC_BAR[0] + 1.5)
 
 # Take gsw down the left edge and along the VSS bar to the OUT switch, and across to the base switch
-box("M4", GSW_RISER[0], GSW_RUN[0], GSW_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
+box("M4", GSW_RISER[0], GSW_RUN[0], GSW_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)  # 0.28 mA peak, 1 um Metal4
 via_array("M3", GSW_RISER[0], TRACK["gsw"], GSW_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
 box("M4", GSW_RISER[0], GSW_RUN[0], OUT_SWITCH[0] - 2.5, GSW_RUN[1])
 stack("M1", "M4", OUT_SWITCH[0] - 3.5, OUT_SWITCH[1] - 1.1, OUT_SWITCH[0] - 2.5, OUT_SWITCH[1] - 0.1)
