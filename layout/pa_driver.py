@@ -400,7 +400,7 @@ print(f"pa_driver: XRGO to gosw, vias {vias(*pad)}")
 # OUT switch under XRGO, drains up to it and sources down to the VSS bar
 x, y = OUT_SWITCH
 switch_right = nmos_row("XMGO", x, y, x - 3.5, y - 0.3, y + 7.8, "M3")  # 1.5 mA peak, inner strips to Metal3
-stack("M2", "M3", x - 1.0, y + 7.8, switch_right + 6.0, rgo["bottom"][3])  # 5.9 mA peak, 10 um Metal2 and Metal3
+stack("M2", "M3", x - 1.0, y + 7.8, switch_right + 6.0, rgo["bottom"][3])  # 5.9 mA peak, 7 um Metal2 and Metal3
 box("M2", x - 2.2, VSS_BAR[1] - 1.0, switch_right + 6.0, y - 0.3)  # 5.9 mA peak, 15 um Metal2
 stack("M2", "M3", x - 1.0, y - 3.3, switch_right, y - 0.3)
 

@@ -53,6 +53,42 @@ The collector current enters at the VCC pin, runs along the VCC bar into XMP1, t
 | Base line to the HBT cells | Metal1, 1.19 um | 0.0099 | 1.19 |
 | XMP0 and the PBIAS line to the PBIAS pin | Metal1, 0.16 um and 0.32 um, then Metal4 | 0.010 | 0.36 |
 
+### Low-gain step
+
+Both switched branches hang on MIMs, so they carry no DC, and the level shifter draws current only while GAIN switches. The rows below give peak currents, which are estimates from the schematic, not from the extracted core. They come from AC and transient runs of spice/pa_driver.spice of commit 7bb4924 at tt, ss_cold and ff_hot, in the circuit of bench/pa_driver_gain.sp with GAIN low and zero-volt probes in series with XRGO, XRGB, the gsw driver and the shifter's VCC sources. That probe deck is not in the repository. Each branch current is scaled to 0.35 V peak at DRIVE, the swing at the output P1dB drive, and the largest corner (ss_cold) is given. The gate line and supply peaks are those of a GAIN edge with 1 ns rise and fall.
+
+The OUT branch's wires and via arrays outside the switch are sized for 10 mA peak, the bound from 0.35 V into about 35 ohm. Its estimate is 5.9 mA, because the branch's impedance at 2.4 GHz is about 60 ohm. The switch strips and XRGO's contact bars hold the estimate but not that bound. The strips of XMGO and XMGB are stacked to Metal3 and no higher, because their capacitance is on OUT and the base in high gain. In `signoff run signoff/pa_driver.toml` of this layout, gosw took 17 fF with the strips on Metal2 alone, 24 fF stacked to Metal3 and 38 fF stacked to Metal5, and driver_gain_step at ss_cold read 8.78 dB, 8.74 dB and 8.66 dB.
+
+| Path | Wire, via array or device | Peak current, estimate (mA) | Capacity (mA) |
+|---|---|---|---|
+| OUT bar to the top plate of XCGO | TopMetal2, 20 um, 36 TopVia2 | 5.9 | 320 |
+| Bottom plate of XCGO to XRGO (gout) | Metal5, 8 um, then 9.96 um | 5.9 | 16 |
+| gout down to XRGO | 84 Via1 to Via4 at each level | 5.9 | 33.6 |
+| XRGO contact bars (each end) | 9.86 um bar, 29 contacts | 5.9 | 8.7 |
+| XRGO body | rppd, 10 um wide | 5.9 | 12 |
+| XRGO to the drain block of XMGO (gosw) | 84 Via1 | 5.9 | 33.6 |
+| Drain block of XMGO | Metal2 and Metal3, 7 um | 5.9 | 28 |
+| XMGO inner strip (each of 7) | 0.29 um of Metal1, Metal2 and Metal3, 15 Via1 and 15 Via2 | 1.48 | 1.52 |
+| Source block of XMGO to the VSS bar | Metal2, 15 um | 5.9 | 30 |
+| VSS bar to the VSS pin | 8 um of Metal1 and Metal2 | 5.9 with the 6.2 of DC | 24 |
+| XRKO, gosw to VSS | rhigh, 0.5 um wide | 0.02 | 0.3 |
+| Base to the top plate of XCGB | 24 TopVia1, 6 TopVia2 at each end, TopMetal2 6 um | 2.9 | 33.6 |
+| Bottom plate of XCGB to XRGB (gbase) | Metal5, 8 um, 32 Via1 to Via4 at each level | 2.9 | 12.8 |
+| XRGB contact bars (each end) | 3.86 um bar, 11 contacts | 2.9 | 3.3 |
+| XRGB body | rppd, 4 um wide | 2.9 | 4.8 |
+| XRGB to XMGB (gbsw) | 32 Via1, Metal2 3.96 um, then Metal2 and Metal3 2 um | 2.9 | 8 |
+| XMGB inner strip (each of 3) | 0.29 um of Metal1, Metal2 and Metal3, 15 Via1 and 15 Via2 | 1.47 | 1.52 |
+| XMGB sources onto the VSS strap | 32 Via2 | 2.9 | 12.8 |
+| VSS strap to the left edge | Metal1 and Metal2, 2 um each | 2.9 | 6 |
+| Left edge down to the VSS bar | Metal2, 4 um | 2.9 | 8 |
+| XRKB, gbsw to VSS | rhigh, 0.5 um wide | 0.02 | 0.3 |
+| gsw driver to the switch gates | drain strips of XMGDP and XMGDN, Metal1 0.29 um | 0.28 | 0.36 |
+| gsw line | Metal2 stubs 0.2 um with one Via2, Metal3 track 0.4 um, Metal4 1 um | 0.28 | 0.4 |
+| Level shifter from VCC | PMOS source strips, Metal1 0.16 um | 0.31 | 0.36 |
+| Input inverter from VDD_LOGIC | source strip of XMGIP, Metal1 0.16 um, 2 Via1 | 0.06 | 0.36 |
+
+The fullest rows are the switch strips (97%), XRGB's contact bars (88%) and the level shifter's PMOS source strips (86%).
+
 ## pa_output
 
 The currents come from `signoff sim bench/crossings.toml pa_output_op --corner ff_hot` on commit 699806c, with pa_output and pa_driver extracted (capacitance only) and bias_dac and sense_comparator as schematics. The trim search ends at code 31, Iq is 9.96 mA and the eight collector currents are equal (1.224 mA). Each unit row holds for every one of the eight units, and a cell is one of the two npn13G2 cells of a unit.

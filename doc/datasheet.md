@@ -159,7 +159,7 @@ The load at the board port may move away from 50 ohm. At 3.6 V and each corner's
 
 ![pa_driver](pa_driver.png)
 
-pa_driver, drawn by layout/pa_driver.py: the npn13G2 driver in the middle, its rppd degeneration straight to the VSS bar, the feedback network beside the collector, the input MIM at RFIN and the PMOS current source under the VCC bar, with both rows of its well taps wired to VCC and substrate taps beside the HBT.
+pa_driver, drawn by layout/pa_driver.py: the npn13G2 driver in the middle, its rppd degeneration straight to the VSS bar, the feedback network beside the collector, the input MIM at RFIN and the PMOS current source under the VCC bar, with both rows of its well taps wired to VCC and substrate taps beside the HBT. The low-gain branches sit on their MIMs above XCF and XCL with their switches beside them, and the GAIN level shifter sits at the left edge under the VCC bar.
 
 ![pa_output](pa_output.png)
 
