@@ -12,10 +12,10 @@ xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lg
 .include bench/code_drive.inc
 
 * Drive through 50 ohm, envelope from the schedule
-* At GAIN low the drive is 10 dB above the schedule, so the same steps bracket P1dB in both modes.
+* At GAIN low the drive is 7 dB above the schedule, so the same steps bracket P1dB in both modes.
 * The offset goes into the data file for the post script.
 .param f0=2.4e9
-.param drive_offset_db = {gain > 0.5 ? 0 : 10}
+.param drive_offset_db = {gain > 0.5 ? 0 : 7}
 Bdrive emf 0 V = v(env)*pwr(10, drive_offset_db/20)*sin(2*pi*f0*time)
 Rsource emf rfsrc 50
 Voffset drive_offset 0 DC {drive_offset_db}

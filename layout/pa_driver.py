@@ -31,7 +31,7 @@ SIZE = {
     "XMGO": dict(w=60, l=0.45, ng=8),
     "XRKO": dict(w=0.5, l=7.5),
     "XCGB": dict(w=50, l=50),
-    "XRGB": dict(w=4, l=2.4),
+    "XRGB": dict(w=4, l=1.8),
     "XMGB": dict(w=30, l=0.45, ng=4),
     "XRKB": dict(w=0.5, l=7.5),
     "XMGIP": dict(w=4, l=0.5, ng=1),
@@ -42,6 +42,7 @@ SIZE = {
     "XMLSN2": dict(w=4, l=0.5, ng=1),
     "XMGDP": dict(w=2, l=1, ng=1),
     "XMGDN": dict(w=1, l=1, ng=1),
+    "XRGD": dict(w=0.5, l=36.8),
 }
 HBT_CELLS = 4
 
@@ -379,7 +380,8 @@ VSS_STRAP = (143.5, 145.5)
 STRAP_END = 72.5
 NMOS_TOP = 154.5
 PMOS_BOTTOM = 162.0
-TRACK = {"gsw": 156.0, "ghigh": 157.0, "glow": 158.0, "gainb": 159.0, "GAIN": 160.0}
+TRACK = {"gsw": 156.0, "ghigh": 157.0, "glow": 158.0, "gainb": 159.0, "GAIN": 160.0, "gdrive": 161.0}
+GATE_RESISTOR = (56.0, 100.0)
 TRACK_HEIGHT = 0.4
 VDD_LOGIC_LINE = (168.0, 169.2)
 
@@ -493,8 +495,8 @@ logic_mos("nmosHV", "XMLSN1", COLUMN["B"], "GAIN", "glow", vss_source)
 logic_mos("pmosHV", "XMLSP1", COLUMN["B"] + PMOS_SHIFT, "ghigh", "glow", vcc_source)
 logic_mos("nmosHV", "XMLSN2", COLUMN["C"], "gainb", "ghigh", vss_source)
 logic_mos("pmosHV", "XMLSP2", COLUMN["C"] + PMOS_SHIFT, "glow", "ghigh", vcc_source)
-logic_mos("nmosHV", "XMGDN", COLUMN["D"], "ghigh", "gsw", vss_source)
-logic_mos("pmosHV", "XMGDP", COLUMN["D"] + PMOS_SHIFT, "ghigh", "gsw", vcc_source)
+logic_mos("nmosHV", "XMGDN", COLUMN["D"], "ghigh", "gdrive", vss_source)
+logic_mos("pmosHV", "XMGDP", COLUMN["D"] + PMOS_SHIFT, "ghigh", "gdrive", vcc_source)
 
 # Run the stubs on Metal2 to the tracks on Metal3
 for net, y in TRACK.items():
@@ -504,6 +506,8 @@ for net, y in TRACK.items():
         via_array("M2", x - 0.1, y, x + 0.1, y + TRACK_HEIGHT)
     if net == "gsw":
         ends += [GSW_RISER[0], BASE_GATE_RISER[1]]
+    if net == "gdrive":
+        ends += [GATE_RESISTOR[0] + 0.75]
     box("M3", min(ends) - 0.3, y, max(ends) + 0.3, y + TRACK_HEIGHT)
 
 # Widen the GAIN track under its pin
@@ -538,6 +542,15 @@ box("M4", OUT_SWITCH[0] - 3.5, GSW_RUN[0], OUT_SWITCH[0] - 2.5, OUT_SWITCH[1] - 
 stack("M1", "M4", BASE_GATE_RISER[0], y_gate - 1.0, BASE_GATE_RISER[1], y_gate)
 box("M4", BASE_GATE_RISER[0], y_gate - 1.0, BASE_GATE_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
 via_array("M3", BASE_GATE_RISER[0], TRACK["gsw"], BASE_GATE_RISER[1], TRACK["gsw"] + TRACK_HEIGHT)
+
+# Gate resistor below the VSS strap, from gdrive on Metal4 down to the base switch's gate riser
+gate_resistor = resistor("rhigh", "XRGD", *GATE_RESISTOR)
+pad = end_pad(gate_resistor["top"], "M4", +1, width=1.0)  # 33 uA peak, 1 um Metal1 to Metal4
+box("M4", pad[0], pad[1], pad[2], TRACK["gdrive"] + TRACK_HEIGHT)
+via_array("M3", pad[0], TRACK["gdrive"], pad[2], TRACK["gdrive"] + TRACK_HEIGHT)
+pad = end_pad(gate_resistor["bottom"], "M4", -1, width=1.0)
+box("M4", pad[0], pad[1], BASE_GATE_RISER[1], pad[1] + 1.0)
+box("M4", BASE_GATE_RISER[0], pad[1], BASE_GATE_RISER[1], y_gate - 1.0)
 
 no_fill()
 write(OUTPUT)

@@ -45,7 +45,7 @@ XRGO gout gosw VSS rppd w=10u l=0.8u        ; 21 ohm, with the switch about 35 o
 XMGO gosw gsw VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 ad=10.8p as=10.8p pd=67.2u ps=67.2u ; about 15 ohm closed, small drain capacitance open
 XRKO gosw VSS VSS rhigh w=0.5u l=7.5u       ; 20 kohm keeper
 XCGB base gbase cap_cmim w=50u l=50u        ; 3.75 pF
-XRGB gbase gbsw VSS rppd w=4u l=2.4u        ; 156 ohm on the base, which restores the input match that the OUT branch upsets
+XRGB gbase gbsw VSS rppd w=4u l=1.8u        ; 117 ohm on the base, which restores the input match that the OUT branch upsets
 XMGB gbsw gsw VSS VSS sg13_hv_nmos w=30u l=0.45u ng=4 ad=5.4p as=5.4p pd=33.6u ps=33.6u ; half the OUT switch
 XRKB gbsw VSS VSS rhigh w=0.5u l=7.5u       ; 20 kohm keeper
 
@@ -58,7 +58,10 @@ XMLSP2 ghigh glow VCC VCC sg13_hv_pmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps
 XMLSN1 glow GAIN VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u        ; 8 times the PMOS W/L
 XMLSN2 ghigh gainb VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u
 * The switch gates close when GAIN is low.
-XMGDP gsw ghigh VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u             ; edges of a few ns into 0.2 pF of switch gates
-XMGDN gsw ghigh VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
+* Their channel charge reaches DRIVE through the MIMs, and a fast edge pushed it into the output stage's bases
+* as an Iq step of 1.5%, so the gates are driven through 100 kohm and move over some 60 ns.
+XMGDP gdrive ghigh VCC VCC sg13_hv_pmos w=2u l=1u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u
+XMGDN gdrive ghigh VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
+XRGD gdrive gsw VSS rhigh w=0.5u l=36.8u     ; 100 kohm into 0.2 pF of switch gates
 
 .ends pa_driver
