@@ -74,20 +74,21 @@ The OUT branch's wires and via arrays outside the switch are sized for 10 mA pea
 | XRKO, gosw to VSS | rhigh, 0.5 um wide | 0.02 | 0.3 |
 | Base to the top plate of XCGB | 24 TopVia1, 6 TopVia2 at each end, TopMetal2 6 um | 2.9 | 33.6 |
 | Bottom plate of XCGB to XRGB (gbase) | Metal5, 8 um, 32 Via1 to Via4 at each level | 2.9 | 12.8 |
-| XRGB contact bars (each end) | 3.86 um bar, 11 contacts | 2.9 | 3.3 |
-| XRGB body | rppd, 4 um wide | 2.9 | 4.8 |
-| XRGB to XMGB (gbsw) | 32 Via1, Metal2 3.96 um, then Metal2 and Metal3 2 um | 2.9 | 8 |
+| XRGB contact bars (each end) | 3.86 um bar, 11 contacts | 3.4 | 3.3 |
+| XRGB body | rppd, 4 um wide | 3.4 | 4.8 |
+| XRGB to XMGB (gbsw) | 32 Via1, Metal2 3.96 um, then Metal2 and Metal3 2 um | 3.4 | 8 |
 | XMGB inner strip (each of 3) | 0.29 um of Metal1, Metal2 and Metal3, 15 Via1 and 15 Via2 | 1.47 | 1.52 |
 | XMGB sources onto the VSS strap | 32 Via2 | 2.9 | 12.8 |
 | VSS strap to the left edge | Metal1 and Metal2, 2 um each | 2.9 | 6 |
 | Left edge down to the VSS bar | Metal2, 4 um | 2.9 | 8 |
 | XRKB, gbsw to VSS | rhigh, 0.5 um wide | 0.02 | 0.3 |
-| gsw driver to the switch gates | drain strips of XMGDP and XMGDN, Metal1 0.29 um | 0.28 | 0.36 |
-| gsw line | Metal2 stubs 0.2 um with one Via2, Metal3 track 0.4 um, Metal4 1 um | 0.28 | 0.4 |
+| Gate driver to XRGD (gdrive) | drain strips of XMGDP and XMGDN, Metal1 0.29 um, Metal3 track 0.4 um, Metal4 1 um | 0.033 | 0.36 |
+| XRGD, gdrive to gsw | rhigh, 0.5 um wide | 0.033 | 0.3 |
+| gsw line | Metal2 stubs 0.2 um with one Via2, Metal3 track 0.4 um, Metal4 1 um | 0.033 | 0.4 |
 | Level shifter from VCC | PMOS source strips, Metal1 0.16 um | 0.31 | 0.36 |
 | Input inverter from VDD_LOGIC | source strip of XMGIP, Metal1 0.16 um, 2 Via1 | 0.06 | 0.36 |
 
-The fullest rows are the switch strips (97%), XRGB's contact bars (88%) and the level shifter's PMOS source strips (86%).
+The switch gates are driven through XRGD (100 kohm), so a GAIN edge draws at most VCC / 100 kohm (0.033 mA at 3.3 V) on the gate line. XRGB was shortened from 2.4 to 1.8 um after these runs, which raises its branch current by the ratio of the branch resistances (about 266 to 227 ohm), so its rows are scaled from 2.9 to 3.4 mA. That peak is above the DC rating of XRGB's contact bars (3.3 mA), but the branch carries RF only, with no DC, and its RMS value (2.4 mA) is within the rating. The fullest rows by peak are XRGB's contact bars (103%), the switch strips (97%) and the level shifter's PMOS source strips (86%).
 
 ## pa_output
 
