@@ -61,12 +61,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run every sign-off configuration side by side; OPEN passes only while each miss is on signoff/pending
-# The whole-circuit configuration takes all but one core per drawn-core configuration.
+# The whole-circuit configuration takes every core, because the drawn-core configurations (one job each) end
+# within about a minute of a run that takes over twenty.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl layout
-	@cores=$$(nproc); others=$$(( $(words $(CONFIGS)) - 1 )); main=$$(( cores - others )); \
-	[ $$main -ge 1 ] || main=1; \
+	@main=$$(nproc); \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); jobs=1; [ $$name = tiara ] && jobs=$$main; \
 		echo "signoff run -j $$jobs $$config"; \
