@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model bench
 
+import argparse
 import math
 import os
 import re
@@ -38,9 +39,20 @@ BRACKET_HELD_PERIODS = 60
 REFERENCE_PERIODS = 20
 STEP_EDGE_S = 5e-12
 
+# Driver runs: IBIAS in uA, with the search's code at each
+DRIVER_IBIAS_UA = (8.0, 10.0, 12.0)
+
 # The knee is read at this multiple of Iq, near the current peak at P1dB drive
 KNEE_CURRENT_RATIO = 2.5
 KNEE_DROP = 0.9
+
+# Comparator input overdrives (V): the comparator hold bench's, and a quarter of the Iq step across Rsense
+DELAY_OVERDRIVE_LARGE_V = 1.5e-3
+DELAY_OVERDRIVE_SMALL_V = 0.4e-3
+
+# Calibration target: IREF x 100 at the model's IREF
+IREF_UA = 100.0
+TARGET_RATIO = 100.0
 
 
 class BenchError(RuntimeError):
@@ -178,7 +190,10 @@ def clipped_current(swing_ma, iq_ma, degeneration, top=math.inf, phases=128):
 
 
 def fit_degeneration(points, iq_ma, top):
-    """Degeneration ratio whose clipping best matches (swing, fundamental) pairs, by golden section in log m."""
+    """Degeneration ratio whose clipping best matches (swing, fundamental) pairs, by golden section in log m.
+
+    Returns the ratio and the rms and largest misfit of the fundamental in percent (as a log ratio).
+    """
     def error(log_m):
         m = math.exp(log_m)
         return sum((math.log(clipped_current(x, iq_ma, m, top)[0]) - math.log(i1)) ** 2 for x, i1 in points)
@@ -196,8 +211,10 @@ def fit_degeneration(points, iq_ma, top):
     best = (low + high) / 2
     if best < math.log(0.21) or best > math.log(99.0):
         raise BenchError(f"the degeneration fit ran to the end of its range (m {math.exp(best):.3g})")
-    rms = math.sqrt(error(best) / len(points)) * 100
-    return math.exp(best), rms
+    m = math.exp(best)
+    misfits = [math.log(clipped_current(x, iq_ma, m, top)[0] / i1) for x, i1 in points]
+    rms = 100 * math.sqrt(sum(e * e for e in misfits) / len(misfits))
+    return m, rms, 100 * max(abs(e) for e in misfits)
 
 
 # Block runs
@@ -207,7 +224,104 @@ def sense_threshold(env):
     rsense, rref = tagged(text, "sense_point", 2, "sense_threshold")[0]
     if not (rsense > 0 and rref > 0):
         raise BenchError(f"sense_threshold: resistances {rsense} and {rref} ohm")
-    return {"rsense_ohm": rsense, "rref_ohm": rref, "threshold_ma": 0.1 * rref / rsense}
+    return {"rsense_ohm": rsense, "rref_ohm": rref, "threshold_ma": IREF_UA * 1e-3 * rref / rsense}
+
+
+def read_delays(text):
+    """Decision delays (ns) at each overdrive and direction from the delay deck's log."""
+    rows = tagged(text, "delay_point", 2, "sense_delay")
+    if len(rows) != 4:
+        raise BenchError(f"sense_delay: {len(rows)} of 4 decisions timed")
+    signs = [1 if input_mv > 0 else -1 for input_mv, _ in rows]
+    if signs != [1, -1, 1, -1]:
+        raise BenchError("sense_delay: the inputs of the timed strobes do not alternate from a rise")
+    for input_mv, delay in rows:
+        if not 0 < delay < 250:
+            raise BenchError(f"sense_delay: a decision of {delay:g} ns at {input_mv:g} mV")
+    return {
+        "cmp_delay_ns": max(delay for _, delay in rows),
+        "cmp_delay_large_ns": max(delay for _, delay in rows[:2]),
+        "cmp_delay_small_ns": max(delay for _, delay in rows[2:]),
+        "cmp_delay_rise_ns": max(rows[0][1], rows[2][1]),
+        "cmp_delay_fall_ns": max(rows[1][1], rows[3][1]),
+    }
+
+
+def sense_delay(env, threshold_ma, rsense_ohm):
+    params = {
+        "threshold": f"{threshold_ma * 1e-3:.9e}",
+        "rsense": f"{rsense_ohm:.9g}",
+        "large": f"{DELAY_OVERDRIVE_LARGE_V:g}",
+        "small": f"{DELAY_OVERDRIVE_SMALL_V:g}",
+    }
+    text = run_deck(env, "sense_delay", "Model bench: comparator decision delay", "sense_delay", params=params)
+    return read_delays(text)
+
+
+def iq_units(ratio, code, en, base, half):
+    """Mirror units above the base cell, scaled by IBIAS over 10 uA, as tiara_iq takes them."""
+    n = code + np.where(en, 0.0, half)
+    return ratio * (base + n) - base
+
+
+def fit_iq(points):
+    """Iq = iq0 + lsb s + curve s^2 fitted to (IBIAS uA, EN, code, Iq mA) points.
+
+    The base-cell count and the half-step weight are searched on a grid, coarse and then fine around the
+    best point; the rest is linear least squares.
+    """
+    ibias, en, code, iq = (np.array(column, dtype=float) for column in zip(*points))
+    ratio = ibias / 10.0
+    enabled = en > 0.5
+    if not (np.any(enabled) and np.any(~enabled) and len(set(ibias)) > 1):
+        raise BenchError("iq_code: the points need both EN levels and more than one IBIAS")
+
+    def residual(base, half):
+        s = iq_units(ratio, code, enabled, base, half)
+        matrix = np.column_stack([np.ones_like(s), s, s * s])
+        coefficients, *_ = np.linalg.lstsq(matrix, iq, rcond=None)
+        error = (matrix @ coefficients - iq) / iq
+        return math.sqrt(np.mean(error ** 2)), coefficients, np.max(np.abs(error))
+
+    best = None
+    grids = [(np.arange(20.0, 100.0, 0.5), np.arange(0.2, 0.8001, 0.02))]
+    for stage in range(2):
+        bases, halves = grids[stage]
+        for base in bases:
+            for half in halves:
+                rms, coefficients, worst = residual(base, half)
+                if best is None or rms < best[0]:
+                    best = (rms, base, half, coefficients, worst)
+        if stage == 0:
+            grids.append((np.arange(best[1] - 0.5, best[1] + 0.5001, 0.05),
+                          np.arange(best[2] - 0.02, best[2] + 0.02001, 0.001)))
+    rms, base, half, (iq0, lsb, curve), worst = best
+    if base <= 20.0 or base >= 99.5 or half <= 0.2 or half >= 0.8:
+        raise BenchError(f"iq_code: the fit ran to the end of its grid (base {base:.2f}, half step {half:.3f})")
+    return {
+        "iq0_ma": iq0,
+        "iq_lsb_ma": lsb,
+        "iq_curve_ma": curve,
+        "iq_base_units": base,
+        "iq_half_units": half,
+        "iq_fit_rms_pct": 100 * rms,
+        "iq_fit_worst_pct": 100 * worst,
+    }
+
+
+def fitted_iq(fit, ibias_ua, code, en):
+    s = float(iq_units(ibias_ua / 10.0, code, en, fit["iq_base_units"], fit["iq_half_units"]))
+    return fit["iq0_ma"] + fit["iq_lsb_ma"] * s + fit["iq_curve_ma"] * s * s
+
+
+def search_code(fit, ibias_ua, threshold_ma):
+    """The code that the search reaches on the fitted Iq, keeping a bit while Iq stays below the threshold."""
+    code = 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        if fitted_iq(fit, ibias_ua, trial, True) < threshold_ma:
+            code = trial
+    return code
 
 
 def iq_against_code(env, threshold_ma):
@@ -217,49 +331,23 @@ def iq_against_code(env, threshold_ma):
     if len(searched) != 1:
         raise BenchError("iq_code: no search_code line")
     code = int(searched[0])
-    points = tagged(text, "iq_point", 4, "iq_code")
-    operating = {int(c): 1e3 * iq for ib, en, c, iq in points if ib == 10 and en == 0}
+    points = [(ib, en, c, 1e3 * iq) for ib, en, c, iq in tagged(text, "iq_point", 4, "iq_code")]
+    operating = {int(c): iq for ib, en, c, iq in points if ib == 10 and en == 0}
     if sorted(operating) != list(range(64)):
         raise BenchError(f"iq_code: {len(operating)} of 64 codes in operation")
     if code in (0, 63):
         raise BenchError(f"iq_code: the search ended at code {code}")
-
-    # Fit Iq against DAC units; the base-cell count is searched, the rest is linear least squares
-    units = []
-    for ib, en, c, iq in points:
-        n = c + (0.0 if en else 0.5)
-        units.append((ib / 10.0, n, 1e3 * iq))
-    ratio, n, iq = (np.array(column) for column in zip(*units))
-    best = None
-    for base in np.arange(20.0, 100.0, 0.05):
-        s = ratio * (base + n) - base
-        matrix = np.column_stack([np.ones_like(s), s, s * s])
-        coefficients, *_ = np.linalg.lstsq(matrix, iq, rcond=None)
-        error = matrix @ coefficients - iq
-        rms = math.sqrt(np.mean((error / iq) ** 2))
-        if best is None or rms < best[0]:
-            best = (rms, base, coefficients, np.max(np.abs(error / iq)))
-    rms, base, (iq0, lsb, curve), worst = best
+    fit = fit_iq(points)
 
     # Write Iq against code for the datasheet
     csv_path = os.path.join(env["dir"], "iq_code.csv")
     with open(csv_path, "w") as stream:
         stream.write("code,iq_ma,iq_model_ma\n")
         for c in range(64):
-            s = c + 0.5
-            stream.write(f"{c},{operating[c]:.6f},{iq0 + lsb * s + curve * s * s:.6f}\n")
+            stream.write(f"{c},{operating[c]:.6f},{fitted_iq(fit, 10.0, c, False):.6f}\n")
     progress(f"wrote {csv_path}")
 
-    return {
-        "code": code,
-        "iq_ma": operating[code],
-        "iq0_ma": iq0,
-        "iq_lsb_ma": lsb,
-        "iq_curve_ma": curve,
-        "iq_base_units": base,
-        "iq_fit_rms_pct": 100 * rms,
-        "iq_fit_worst_pct": 100 * worst,
-    }
+    return dict(fit, code=code, iq_ma=operating[code])
 
 
 def output_stage(env, code):
@@ -329,16 +417,20 @@ def output_knee(env, iq_ma, collector_v):
     return {"knee_v": knee, "knee_current_ma": 1e3 * reference}
 
 
-def driver_amam(env, code):
+def driver_amam(env, code, ibias_ua, levels=None):
+    """Driver gain and AM-AM at one IBIAS; levels holds further deck parameters of the case."""
+    name = f"driver_amam_{ibias_ua:g}ua"
     steps = [(DRIVER_REFERENCE_DBM, REFERENCE_PERIODS, False)]
     steps += [(pin, DRIVER_HELD_PERIODS, True) for pin in DRIVER_HELD_DBM]
-    drive, table = write_drive(env, "driver_amam", steps)
-    text = run_deck(env, "driver_amam", "Model bench: driver AM-AM into the output stage's input", "driver_amam",
-                    params=code_params(code), before=[drive])
-    gain_re, gain_im = tagged(text, "driver_ac", 2, "driver_amam")[0]
-    driver_ic, _ = tagged(text, "driver_op", 2, "driver_amam")[0]
+    drive, table = write_drive(env, name, steps)
+    params = dict(code_params(code), ibias_current=f"{ibias_ua * 1e-6:.6g}")
+    params.update(levels or {})
+    text = run_deck(env, name, f"Model bench: driver AM-AM into the output stage's input at IBIAS {ibias_ua:g} uA",
+                    "driver_amam", params=params, settings={"datafile": f"{name}.dat"}, before=[drive])
+    gain_re, gain_im = tagged(text, "driver_ac", 2, name)[0]
+    driver_ic, _ = tagged(text, "driver_op", 2, name)[0]
 
-    time_s, data = read_data(env, "driver_amam.dat", ("v_drive", "i_driver", "i_output"))
+    time_s, data = read_data(env, f"{name}.dat", ("v_drive", "i_driver", "i_output"))
     compression.check_fit(table, time_s, F0)
     rows = []
     for step in table:
@@ -352,33 +444,71 @@ def driver_amam(env, code):
     reference = rows[0]
     for row in rows:
         row["compression"] = reference["gain"] - row["gain"]
-        progress(f"driver step {row['pin']:g} dBm: drive {row['drive_v']:.4f} V, compression {row['compression']:.3f} dB, "
-                 f"output stage mean {row['output_mean_ma']:.3f} mA")
+        progress(f"driver at {ibias_ua:g} uA, step {row['pin']:g} dBm: drive {row['drive_v']:.4f} V, "
+                 f"compression {row['compression']:.3f} dB, output stage mean {row['output_mean_ma']:.3f} mA")
 
     return {
-        "driver_gain": abs(complex(gain_re, gain_im)),
-        "driver_gain_step": 10 ** (reference["gain"] / 20),
-        "driver_ic_ma": 1e3 * driver_ic,
+        "ibias_ua": ibias_ua,
+        "code": code,
+        "gain": abs(complex(gain_re, gain_im)),
+        "gain_step": 10 ** (reference["gain"] / 20),
+        "ic_ma": 1e3 * driver_ic,
         "table": [(row["pin"], row["compression"]) for row in rows],
     }
 
 
+def driver_cases(env, fit, threshold_ma, code):
+    """Driver runs at every IBIAS of DRIVER_IBIAS_UA, at the code that the search reaches there."""
+    cases = []
+    for ibias_ua in DRIVER_IBIAS_UA:
+        case_code = code if ibias_ua == 10.0 else search_code(fit, ibias_ua, threshold_ma)
+        if case_code in (0, 63):
+            raise BenchError(f"the search on the fitted Iq ends at code {case_code} at IBIAS {ibias_ua:g} uA")
+        cases.append(driver_amam(env, case_code, ibias_ua))
+    figures = {}
+    for case in cases:
+        suffix = f"{case['ibias_ua']:g}ua"
+        figures[f"driver_gain_{suffix}"] = case["gain"]
+        figures[f"driver_gain_step_{suffix}"] = case["gain_step"]
+        figures[f"driver_ic_ma_{suffix}"] = case["ic_ma"]
+        figures[f"driver_code_{suffix}"] = case["code"]
+    return figures, cases
+
+
 # Model
 
-def write_params(env, figures):
-    table = figures["table"]
+def sv_list(values, digits):
+    return "'{" + ", ".join(f"{value:.{digits}f}" for value in values) + "}"
+
+
+def params_lines(corner, temp, figures, cases=None):
+    """Macro lines of tiara_params.svh; without driver cases only the calibration plant's."""
     lines = [
-        f"// Block figures of the model bench at {env['corner']}, {env['temp']:g} C",
+        f"// Block figures of the model bench at {corner}, {temp:g} C",
         f"`define TIARA_IQ0_MA {figures['iq0_ma']:.6g}",
         f"`define TIARA_IQ_LSB_MA {figures['iq_lsb_ma']:.6g}",
         f"`define TIARA_IQ_CURVE_MA {figures['iq_curve_ma']:.6g}",
         f"`define TIARA_IQ_BASE_UNITS {figures['iq_base_units']:.4f}",
+        f"`define TIARA_IQ_HALF_UNITS {figures['iq_half_units']:.4f}",
         f"`define TIARA_CMP_TH_MA {figures['threshold_ma']:.6g}",
         f"`define TIARA_RSENSE_OHM {figures['rsense_ohm']:.6g}",
-        f"`define TIARA_DRIVER_GAIN {figures['driver_gain']:.6g}",
-        f"`define TIARA_DRIVER_POINTS {len(table)}",
-        "`define TIARA_DRIVER_PIN_DBM '{" + ", ".join(f"{pin:.3f}" for pin, _ in table) + "}",
-        "`define TIARA_DRIVER_COMPRESSION_DB '{" + ", ".join(f"{db:.5f}" for _, db in table) + "}",
+        f"`define TIARA_CMP_DELAY_NS {figures['cmp_delay_ns']:.4g}",
+    ]
+    if cases is None:
+        return lines
+
+    # Every case has the same drive steps, so one axis serves all tables
+    axis = [pin for pin, _ in cases[0]["table"]]
+    if any([pin for pin, _ in case["table"]] != axis for case in cases):
+        raise BenchError("the driver cases have different drive steps")
+    lines += [
+        f"`define TIARA_DRIVER_CASES {len(cases)}",
+        f"`define TIARA_DRIVER_IBIAS_UA {sv_list([case['ibias_ua'] for case in cases], 3)}",
+        f"`define TIARA_DRIVER_GAIN {sv_list([case['gain'] for case in cases], 6)}",
+        f"`define TIARA_DRIVER_POINTS {len(axis)}",
+        f"`define TIARA_DRIVER_PIN_DBM {sv_list(axis, 3)}",
+        "`define TIARA_DRIVER_COMPRESSION_DB '{"
+        + ", ".join(sv_list([db for _, db in case["table"]], 5) for case in cases) + "}",
         f"`define TIARA_OUT_GM_MS {figures['output_gm_ms']:.6g}",
         f"`define TIARA_OUT_IQ_MA {figures['output_iq_ma']:.6g}",
         f"`define TIARA_OUT_DEGENERATION {figures['degeneration']:.6g}",
@@ -387,13 +517,30 @@ def write_params(env, figures):
         f"`define TIARA_COLLECTOR_V {figures['collector_v']:.6g}",
         f"`define TIARA_KNEE_V {figures['knee_v']:.6g}",
     ]
+    return lines
+
+
+def write_params(env, figures, cases=None):
     path = os.path.join(env["dir"], "tiara_params.svh")
     with open(path, "w") as stream:
-        stream.write("\n".join(lines) + "\n")
+        stream.write("\n".join(params_lines(env["corner"], env["temp"], figures, cases)) + "\n")
     progress(f"wrote {path}")
 
 
-def run_model(env):
+def model_figures(text):
+    """Every 'name = number' line that the model testbench printed."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"the model printed '{line.strip()}'") from None
+    return values
+
+
+def run_model(env, calibration=False):
     binary = os.path.join(env["dir"], "tiara_model.vvp")
     sources = [os.path.join(ROOT, path) for path in ("model/tiara_model.sv", "model/tiara_model_tb.sv", "rtl/cal_sar.sv")]
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-DTIARA_PARAMS", "-I", env["dir"], "-s", "tiara_model_tb",
@@ -401,20 +548,19 @@ def run_model(env):
     if build.returncode != 0:
         raise BenchError("iverilog failed: " + (build.stderr or build.stdout).strip())
 
-    run = subprocess.run(["vvp", "-n", binary], cwd=env["dir"], capture_output=True, text=True)
+    plusargs = ["+calibration"] if calibration else []
+    run = subprocess.run(["vvp", "-n", binary, *plusargs], cwd=env["dir"], capture_output=True, text=True)
     with open(os.path.join(env["dir"], "tiara_model.log"), "w") as stream:
         stream.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError("the model failed: " + (run.stdout + run.stderr).strip().splitlines()[-1])
-    values = {}
     for line in run.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-        elif line.startswith("model:"):
+        if line.startswith("model:"):
             print(line, flush=True)
-    wanted = ("code", "iq_ma", "fault", "gain_db", "ip1db_dbm", "op1db_dbm", "driver_compression_db",
-              "output_compression_db", "mean_ma")
+    values = model_figures(run.stdout)
+    wanted = ["code", "iq_ma", "iq_error_pct", "fault"]
+    if not calibration:
+        wanted += ["gain_db", "ip1db_dbm", "op1db_dbm", "driver_compression_db", "output_compression_db", "mean_ma"]
     missing = [name for name in wanted if name not in values or not math.isfinite(values[name])]
     if missing:
         raise BenchError("the model printed no " + ", ".join(missing))
@@ -458,6 +604,7 @@ def transistor_p1db(env, centre_dbm):
     driver = reference["driver_gain"] - compression.interpolate(held, "driver_gain", ip1db)
     return {
         "code": int(codes[0]),
+        "mean_ma": 1e3 * compression.interpolate(held, "i_output", ip1db),
         "gain_db": reference["gain"],
         "ip1db_dbm": ip1db,
         "op1db_dbm": op1db,
@@ -466,44 +613,65 @@ def transistor_p1db(env, centre_dbm):
     }
 
 
-def main():
+def calibration_figures(env):
+    """Block runs that the model's calibration takes: the comparator's threshold and delay, and Iq against code."""
+    figures = sense_threshold(env)
+    progress(f"comparator threshold {figures['threshold_ma']:.4f} mA")
+    figures.update(sense_delay(env, figures["threshold_ma"], figures["rsense_ohm"]))
+    progress(f"comparator decision {figures['cmp_delay_ns']:.2f} ns after the falling CLK edge")
+    figures.update(iq_against_code(env, figures["threshold_ma"]))
+    progress(f"calibrated code {figures['code']}, Iq {figures['iq_ma']:.4f} mA, half step {figures['iq_half_units']:.3f} units")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench: block runs, the model and the transistors' P1dB.")
+    parser.add_argument("--calibration", action="store_true",
+                        help="run only the blocks of the calibration plant and the model's calibration")
+    args = parser.parse_args(argv)
+
     start = time.monotonic()
     try:
         env = environment()
         progress(f"corner {env['corner']}, {env['temp']:g} C, in {env['dir']}")
-        figures = {}
-        figures.update(sense_threshold(env))
-        progress(f"comparator threshold {figures['threshold_ma']:.4f} mA")
-        figures.update(iq_against_code(env, figures["threshold_ma"]))
-        progress(f"calibrated code {figures['code']}, Iq {figures['iq_ma']:.4f} mA")
-        output, pairs, rows = output_stage(env, figures["code"])
-        figures.update(output)
-        figures.update(output_knee(env, figures["iq_ma"], figures["collector_v"]))
-        top = 1 + (figures["collector_v"] - figures["knee_v"]) / (figures["collector_load_ohm"] * figures["output_iq_ma"] * 1e-3)
-        figures["degeneration"], figures["degeneration_fit_rms_pct"] = fit_degeneration(pairs, figures["output_iq_ma"], top)
-        for (drive_v, current, mean), (swing, _) in zip(rows[1:], pairs):
-            fitted, _ = clipped_current(swing, figures["output_iq_ma"], figures["degeneration"], top)
-            progress(f"output step {drive_v:.3f} V: collector current {current:.3f} mA peak ({fitted:.3f} mA fitted), "
-                     f"{mean:.3f} mA mean")
-        figures.update(driver_amam(env, figures["code"]))
-        write_params(env, figures)
-        model = run_model(env)
-        progress(f"model P1dB {model['op1db_dbm']:.3f} dBm at {model['ip1db_dbm']:.3f} dBm drive")
-        transistors = transistor_p1db(env, model["ip1db_dbm"])
+        figures = calibration_figures(env)
+        if args.calibration:
+            write_params(env, figures)
+            model = run_model(env, calibration=True)
+        else:
+            output, pairs, rows = output_stage(env, figures["code"])
+            figures.update(output)
+            figures.update(output_knee(env, figures["iq_ma"], figures["collector_v"]))
+            top = 1 + (figures["collector_v"] - figures["knee_v"]) / (figures["collector_load_ohm"] * figures["output_iq_ma"] * 1e-3)
+            fit = fit_degeneration(pairs, figures["output_iq_ma"], top)
+            figures["degeneration"], figures["degeneration_fit_rms_pct"], figures["degeneration_fit_worst_pct"] = fit
+            for (drive_v, current, mean), (swing, _) in zip(rows[1:], pairs):
+                fitted, _ = clipped_current(swing, figures["output_iq_ma"], figures["degeneration"], top)
+                progress(f"output step {drive_v:.3f} V: collector current {current:.3f} mA peak ({fitted:.3f} mA fitted), "
+                         f"{mean:.3f} mA mean")
+            driver, cases = driver_cases(env, figures, figures["threshold_ma"], figures["code"])
+            figures.update(driver)
+            write_params(env, figures, cases)
+            model = run_model(env)
+            progress(f"model P1dB {model['op1db_dbm']:.3f} dBm at {model['ip1db_dbm']:.3f} dBm drive")
+            transistors = transistor_p1db(env, model["ip1db_dbm"])
     except (BenchError, wrdata.DataError, spectrum.SpectrumError, compression.ScheduleError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     # Figures
-    figures.pop("table")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in model.items():
         if name != "fault":
             print(f"model_{name} = {value:.6g}")
-    for name, value in transistors.items():
-        print(f"transistor_{name} = {value:.6g}")
-    print(f"p1db_error_db = {model['op1db_dbm'] - transistors['op1db_dbm']:.4f}")
+    if args.calibration:
+        print(f"iq_error_pct = {model['iq_error_pct']:.4f}")
+    else:
+        for name, value in transistors.items():
+            print(f"transistor_{name} = {value:.6g}")
+        print(f"mean_error_pct = {100 * (model['mean_ma'] / transistors['mean_ma'] - 1):.4f}")
+        print(f"p1db_error_db = {model['op1db_dbm'] - transistors['op1db_dbm']:.4f}")
     progress(f"finished in {time.monotonic() - start:.0f} s")
     return 0
 

@@ -21,6 +21,9 @@
 `ifndef TIARA_IQ_BASE_UNITS
 `define TIARA_IQ_BASE_UNITS 50.6000     // DAC units that are on at code 0, so IBIAS scales them with the code
 `endif
+`ifndef TIARA_IQ_HALF_UNITS
+`define TIARA_IQ_HALF_UNITS 0.5000      // DAC units of the half-step cell, which is on while EN is low
+`endif
 `ifndef TIARA_CMP_TH_MA
 `define TIARA_CMP_TH_MA 10              // comparator threshold in Iq at IREF = 100 uA, from a DC run
 `endif
@@ -28,10 +31,16 @@
 `define TIARA_RSENSE_OHM 11.9789        // sense resistor, to refer an input offset to Iq
 `endif
 `ifndef TIARA_CMP_DELAY_NS
-`define TIARA_CMP_DELAY_NS 5.0          // falling CLK edge to a valid decision at the CMP pin
+`define TIARA_CMP_DELAY_NS 5.0          // falling CLK edge to a valid decision at the CMP pin, from a transient
+`endif
+`ifndef TIARA_DRIVER_CASES
+`define TIARA_DRIVER_CASES 3            // IBIAS values of the driver runs
+`endif
+`ifndef TIARA_DRIVER_IBIAS_UA
+`define TIARA_DRIVER_IBIAS_UA '{8.000, 10.000, 12.000}
 `endif
 `ifndef TIARA_DRIVER_GAIN
-`define TIARA_DRIVER_GAIN 0.95138       // DRIVE against VSS over the source EMF at 2.4 GHz
+`define TIARA_DRIVER_GAIN '{0.95138, 0.95138, 0.95138}  // DRIVE against VSS over the source EMF at 2.4 GHz
 `endif
 `ifndef TIARA_DRIVER_POINTS
 `define TIARA_DRIVER_POINTS 7
@@ -40,7 +49,7 @@
 `define TIARA_DRIVER_PIN_DBM '{-26.000, -16.000, -12.000, -10.000, -8.000, -6.000, -4.000}
 `endif
 `ifndef TIARA_DRIVER_COMPRESSION_DB
-`define TIARA_DRIVER_COMPRESSION_DB '{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}
+`define TIARA_DRIVER_COMPRESSION_DB '{'{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}, '{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}, '{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}}
 `endif
 `ifndef TIARA_OUT_GM_MS
 `define TIARA_OUT_GM_MS 75.8244         // collector current over IN against VSS at 2.4 GHz
@@ -64,9 +73,9 @@
 `define TIARA_KNEE_V 0.844001           // collector voltage where the stage current falls by 10% near its peak
 `endif
 
-// Iq = Iq0 + lsb s + curve s^2, with s = (IBIAS / 10 uA) (base + n) - base and n = code + half / 2
-// The DAC sums mirror units of IBIAS, so IBIAS scales the base cell with the code; the half-step
-// cell is off while EN is high.
+// Iq = Iq0 + lsb s + curve s^2, with s = (IBIAS / 10 uA) (base + n) - base and n = code, plus the
+// half-step cell's units while EN is low. The DAC sums mirror units of IBIAS, so IBIAS scales the
+// base cell with the code.
 module tiara_iq (
     input  logic [5:0] code,
     input  logic       en,
@@ -75,7 +84,7 @@ module tiara_iq (
 );
     real n;
     real s;
-    assign n = real'(code) + (en ? 0.0 : 0.5);
+    assign n = real'(code) + (en ? 0.0 : `TIARA_IQ_HALF_UNITS);
     assign s = ibias_ua / 10.0 * (`TIARA_IQ_BASE_UNITS + n) - `TIARA_IQ_BASE_UNITS;
     assign iq_ma = `TIARA_IQ0_MA + `TIARA_IQ_LSB_MA * s + `TIARA_IQ_CURVE_MA * s * s;
 endmodule
@@ -113,37 +122,52 @@ module tiara_plant (
     tiara_sense u_sense (.clk(clk), .en(en), .iq_ma(iq_ma), .iref_ua(iref_ua), .offset_mv(offset_mv), .cmp(cmp));
 endmodule
 
-// Driver: drive = gain x EMF x 10^(-c / 20), with its own compression c from the stepped-drive table
-// EMF is the peak open-circuit voltage of a 50 ohm source whose available power is pin.
+// Driver: drive = gain x EMF x 10^(-c / 20), with its own compression c from the stepped-drive tables
+// EMF is the peak open-circuit voltage of a 50 ohm source whose available power is pin. The gain and
+// the tables are taken at a few IBIAS values and interpolated linearly between them. The driver stops
+// the simulation at an IBIAS outside them, because it has no block run there.
 module tiara_driver (
     input  real pin_dbm,
+    input  real ibias_ua,
     output real drive_v,
     output real compression_db
 );
+    localparam int CASES = `TIARA_DRIVER_CASES;
     localparam int POINTS = `TIARA_DRIVER_POINTS;
+    real case_ua   [0:CASES-1] = `TIARA_DRIVER_IBIAS_UA;
+    real case_gain [0:CASES-1] = `TIARA_DRIVER_GAIN;
     real table_dbm [0:POINTS-1] = `TIARA_DRIVER_PIN_DBM;
-    real table_db  [0:POINTS-1] = `TIARA_DRIVER_COMPRESSION_DB;
+    real table_db  [0:CASES-1][0:POINTS-1] = `TIARA_DRIVER_COMPRESSION_DB;
 
     // Interpolate in drive power, because the compression grows with the square of the amplitude
-    function automatic real compression(input real dbm);
+    function automatic real compression(input int index, input real dbm);
         real power, below, above;
         int k;
         power = 10.0 ** (dbm / 10.0);
         if (dbm <= table_dbm[0])
-            return table_db[0] * power / 10.0 ** (table_dbm[0] / 10.0);
+            return table_db[index][0] * power / 10.0 ** (table_dbm[0] / 10.0);
         k = 1;
         while (k < POINTS - 1 && dbm > table_dbm[k])
             k = k + 1;
         below = 10.0 ** (table_dbm[k-1] / 10.0);
         above = 10.0 ** (table_dbm[k] / 10.0);
-        return table_db[k-1] + (table_db[k] - table_db[k-1]) * (power - below) / (above - below);
+        return table_db[index][k-1] + (table_db[index][k] - table_db[index][k-1]) * (power - below) / (above - below);
     endfunction
 
-    real emf_v;
-    always @(pin_dbm) begin
+    real emf_v, share, gain;
+    int low;
+    always @(pin_dbm or ibias_ua) begin
+        if (ibias_ua < case_ua[0] - 1.0e-9 || ibias_ua > case_ua[CASES-1] + 1.0e-9)
+            $fatal(1, "the driver has block runs from %.3g to %.3g uA of IBIAS, not at %.4g uA",
+                   case_ua[0], case_ua[CASES-1], ibias_ua);
+        low = 0;
+        while (low < CASES - 2 && ibias_ua > case_ua[low+1])
+            low = low + 1;
+        share = (ibias_ua - case_ua[low]) / (case_ua[low+1] - case_ua[low]);
+        gain = case_gain[low] + share * (case_gain[low+1] - case_gain[low]);
+        compression_db = compression(low, pin_dbm) + share * (compression(low + 1, pin_dbm) - compression(low, pin_dbm));
         emf_v = 2.0 * $sqrt(2.0 * 50.0 * 1.0e-3 * 10.0 ** (pin_dbm / 10.0));
-        compression_db = compression(pin_dbm);
-        drive_v = `TIARA_DRIVER_GAIN * emf_v * 10.0 ** (-compression_db / 20.0);
+        drive_v = gain * emf_v * 10.0 ** (-compression_db / 20.0);
     end
 endmodule
 
@@ -205,6 +229,7 @@ endmodule
 // The RF chain from the available source power to the power into 50 ohm
 module tiara_chain (
     input  real pin_dbm,
+    input  real ibias_ua,
     input  real iq_ma,
     output real pout_dbm,
     output real gain_db,
@@ -215,7 +240,8 @@ module tiara_chain (
     real drive_v;
     real swing_v;
 
-    tiara_driver u_driver (.pin_dbm(pin_dbm), .drive_v(drive_v), .compression_db(driver_compression_db));
+    tiara_driver u_driver (.pin_dbm(pin_dbm), .ibias_ua(ibias_ua), .drive_v(drive_v),
+                           .compression_db(driver_compression_db));
     tiara_output u_output (.drive_v(drive_v), .iq_ma(iq_ma), .pout_dbm(pout_dbm),
                            .compression_db(output_compression_db), .mean_ma(mean_ma), .swing_v(swing_v));
     assign gain_db = pout_dbm - pin_dbm;

@@ -4,7 +4,7 @@
 
 // Calibrates the plant with cal_sar, then sweeps the drive through the chain and prints P1dB.
 // Plusargs: ibias_ua, iref_ua, offset_mv, first_dbm, last_dbm, step_db, curve to print every step,
-// and calibration to stop after the search.
+// and calibration to stop after the search. The Iq error is taken against IREF x 100.
 module tiara_model_tb;
     logic       clk = 1'b1;
     logic       rst_n = 1'b0;
@@ -27,7 +27,7 @@ module tiara_model_tb;
 
     real pin_dbm = -40.0;
     real pout_dbm, gain_db, driver_db, output_db, mean_ma;
-    tiara_chain u_chain (.pin_dbm(pin_dbm), .iq_ma(iq_ma), .pout_dbm(pout_dbm), .gain_db(gain_db),
+    tiara_chain u_chain (.pin_dbm(pin_dbm), .ibias_ua(ibias_ua), .iq_ma(iq_ma), .pout_dbm(pout_dbm), .gain_db(gain_db),
                          .driver_compression_db(driver_db), .output_compression_db(output_db), .mean_ma(mean_ma));
 
     real first_dbm = -30.0;
@@ -35,6 +35,7 @@ module tiara_model_tb;
     real step_db = 0.05;
     real gain_ss, gain_before, pin_before, pout_before, share, ip1db, op1db;
     bit  found;
+    real run_ua [0:`TIARA_DRIVER_CASES-1] = `TIARA_DRIVER_IBIAS_UA;
 
     initial begin
         void'($value$plusargs("ibias_ua=%f", ibias_ua));
@@ -43,6 +44,11 @@ module tiara_model_tb;
         void'($value$plusargs("first_dbm=%f", first_dbm));
         void'($value$plusargs("last_dbm=%f", last_dbm));
         void'($value$plusargs("step_db=%f", step_db));
+
+        // Refuse an IBIAS outside the block runs, because the driver's tables stop there
+        if (ibias_ua < run_ua[0] - 1.0e-9 || ibias_ua > run_ua[`TIARA_DRIVER_CASES-1] + 1.0e-9)
+            $fatal(1, "the model has block runs from %.3g to %.3g uA of IBIAS, not at %.4g uA",
+                   run_ua[0], run_ua[`TIARA_DRIVER_CASES-1], ibias_ua);
 
         // Release reset on a falling CLK edge, as the calibration bench does
         #1250 rst_n = 1'b1;
@@ -57,6 +63,7 @@ module tiara_model_tb;
         $display("model: calibrated at code %0d, Iq %.4f mA, fault %0d", code, iq_ma, fault);
         $display("code = %0d", code);
         $display("iq_ma = %.5f", iq_ma);
+        $display("iq_error_pct = %.4f", 100.0 * (iq_ma / (iref_ua * 0.1) - 1.0));
         $display("fault = %0d", fault);
         if ($test$plusargs("calibration"))
             $finish;

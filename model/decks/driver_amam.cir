@@ -1,6 +1,7 @@
 * PA driver AM-AM, stepped drive through the board's input match, loaded by pa_output's input
 * pa_output has its board output network, as in the driver gain bench, so its input is loaded as in the chain.
-* The bench sets the code bits and includes the drive envelope (venv, t_stop) before this file.
+* The bench sets the code bits, IBIAS (ibias_current, A) and the data file (datafile), and includes the
+* drive envelope (venv, t_stop) before this file.
 
 * Device, its bias from the DAC's driver leg, and the output stage as its load
 xdrv rfin drive vcc vss pbias pa_driver
@@ -13,7 +14,7 @@ cpbias pbias vss 6f
 .include ../../bench/board.spice
 
 * Board: input match, ground return, supplies and the bench references
-xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lgnd}
+xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lgnd} ibias={ibias_current}
 
 * Stand-ins for the sense resistors, so that the board's choke and IREF source have their DC paths
 rsense vcc vccpa 12
@@ -73,7 +74,7 @@ let i_driver = @q.xdrv.xq1.qnpn13g2[ic]
 let i_output = i(v.xboard.viq)
 set wr_singlescale
 set wr_vecnames
-wrdata driver_amam.dat v_drive i_driver i_output
-echo "driver_amam.dat written"
+wrdata $datafile v_drive i_driver i_output
+echo "$datafile written"
 quit 0
 .endc

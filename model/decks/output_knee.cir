@@ -4,11 +4,8 @@
 * Supplies and ground
 vvcc vcc 0 {vdd}
 
-* Bias reference, one cell's transistor, emitter and ballast resistors, as in the transconductance bench
-ibias 0 vbias dc 1.25m
-xqr vbias bref eref 0 npn13G2 Nx=2
-xrer eref 0 0 rsil w=2u l=17.2u
-xrbr vbias bref 0 rppd w=1u l=7.5u
+* VBIAS from a source, set below so that the stage carries knee_current
+vbias vbias 0 dc 0.95
 
 * Output stage with its collector forced
 xout in vbias out vcc 0 pa_output
@@ -18,17 +15,41 @@ vforce out 0 dc {vdd}
 .control
 set num_threads=1
 
-* Scale the reference twice, so the stage carries about knee_current
-set reference = 1.25m
-foreach pass 1 2
-  op
-  let scaled = $reference*$knee_current/(-i(vforce))
-  set reference = "$&scaled"
-  alter ibias dc = $reference
-end
+* Find VBIAS by secant steps on the stage current
+* Each op starts a new plot, so the state between steps is kept in variables.
+set volts_before = 0.95
+alter vbias dc = $volts_before
 op
-let stage = -i(vforce)
-echo "knee_bias $&stage"
+let amps = -i(vforce)
+set amps_before = "$&amps"
+set volts_now = 1.0
+set converged = 0
+set count = 0
+while $count lt 20
+  alter vbias dc = $volts_now
+  op
+  let amps = -i(vforce)
+  if abs(amps/$knee_current - 1) lt 1e-4
+    set converged = 1
+    break
+  end
+  let slope = (amps - $amps_before)/($volts_now - $volts_before)
+  if slope le 0
+    echo "error: the stage current does not rise with VBIAS at $volts_now V"
+    quit 1
+  end
+  let next = $volts_now + ($knee_current - amps)/slope
+  set volts_before = $volts_now
+  set amps_before = "$&amps"
+  set volts_now = "$&next"
+  let next = $count + 1
+  set count = "$&next"
+end
+if $converged = 0
+  echo "error: the VBIAS search did not reach the knee current in 20 steps"
+  quit 1
+end
+echo "knee_bias $volts_now $&amps"
 
 * Sweep the collector down from VCC
 let top = v(out)
