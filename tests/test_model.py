@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, figures
@@ -189,3 +190,22 @@ def test_params_refuse_driver_cases_on_different_steps():
                   "iq_half_units": 0.49, "threshold_ma": 10.0, "rsense_ohm": 11.98, "cmp_delay_ns": 4.6}
     with pytest.raises(model_bench.BenchError):
         model_bench.params_lines("tt", 27, figures_in, cases)
+
+
+def held_drive(growth):
+    """A 60-period held step of the carrier whose amplitude grows by growth over its last ten periods."""
+    f0 = model_bench.F0
+    time = np.linspace(0.0, 60 / f0, 60 * 200 + 1)
+    amplitude = 0.2 * (1 + growth * np.clip((time - 50 / f0) / (10 / f0), 0.0, 1.0))
+    return time, amplitude * np.sin(2 * np.pi * f0 * time), {"step": 2, "pin": -4.0, "stop": 60 / f0}
+
+
+def test_drive_settled_passes_a_steady_drive():
+    time, drive, step = held_drive(0.0)
+    assert model_bench.drive_settled(step, time, drive, "driver") < 1e-4
+
+
+def test_drive_settled_refuses_a_drive_still_moving():
+    time, drive, step = held_drive(0.02)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.drive_settled(step, time, drive, "driver")
