@@ -107,7 +107,7 @@ The longer records run outside CI, and each is one command:
 |---|---|---|
 | `make crossings` | every block's short benches and the compression and calibration benches at the seven crossings of bench/crossings.toml, then the start-up cases and the drift deck at tt | build/crossings/ (logs and summary.md, from tools/crossings.py), recorded by hand in doc/crossings.md |
 | `make mismatch` | the calibration bench at tt over 200 fixed-seed mismatch samples, and the comparator offset bench over 20 samples at tt, ss_cold and ff_hot | doc/mismatch.md, from tools/mismatch.py |
-| `make model-records` | the model bench at tt and -40, 27 and 105 C (MODEL_TEMPS), then the model with each run's parameters: its AM-AM curve, and its calibration from 8 to 12 uA of IBIAS | doc/model.md, from tools/model_records.py |
+| `make model-records` | the model bench at tt and -40, 27 and 105 C (MODEL_TEMPS), then the model with each run's parameters: its AM-AM curve, its P1dB and its calibration from 8 to 12 uA of IBIAS | doc/model.md, from tools/model_records.py |
 | `make gain-1ps-check` | the calibration bench at tt, and bench/tone_1ps.sp, which plays the same tone at the calibrated code at the calibration bench's step cap and at a 1 ps step | doc/gain_1ps_check.md, from tools/gain_check.py, which fails if the gains differ by more than 0.2 dB |
 | `make ground-margin` | sparam, groundloop and kick at the three corners and -40, 27 and 105 C, with the ground return swept from 0.3 to 0.6 nH in 0.05 nH steps (MARGIN_LGND) | doc/ground_margin.md, from tools/ground_margin.py: the largest ground return at which mu >= 1, the ground-loop return ratio < 1 and the kick decays, at each point. It fails on a failed run, not on the rows that the sweep misses past the tolerated ground return |
 | `make load-mismatch` | the stepped drive of the compression deck at 3.6 V and the three corners into 50 ohm, a 3:1 load at four phases and the inductive phase at 1.5:1, 2:1 and 2.5:1 (bench/margins.toml, bench compression_load) | doc/load_mismatch.md, from tools/load_mismatch.py: the cascode's Vcb and the Vce peaks at each corner's matched-load P1dB drive |
@@ -133,7 +133,8 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the gro
 | loopgain | tools/loopgain.py (command, with the circuit in bench/loopgain.cir) | phase and gain margin of each bias loop at codes 0 and 63, and the least of each over all loops and both codes |
 | logic_bench | tb/cal_sar_tb.sv, by tb/run.sh | failed checks of cal_sar searching against the model's plant |
 | logic_reset | tb/cal_sar_reset_tb.sv, by tb/run.sh | output bits of cal_sar that are X or Z after reset |
-| model | model/model_bench.py (command, with its decks in model/decks/) | the model's P1dB less the transistors' (p1db_error_db), both P1dB figures and each stage's compression, and the block figures that set the model's parameters. Its Iq against code goes to iq_code.csv in the run folder |
+| model | model/model_bench.py (command, with its decks in model/decks/) | the model's P1dB less the transistors' (p1db_error_db), both P1dB figures and each stage's compression, the mean output-stage current at P1dB of both, the misfit of the output stage's clipping fit, and the block figures that set the model's parameters. Its Iq against code goes to iq_code.csv in the run folder |
+| model_calibration | model/model_bench.py --calibration | the model's calibrated Iq against IREF x 100 (iq_error_pct), from the block runs of the calibration plant alone (comparator threshold and delay, Iq against code) |
 | output_gm | bench/pa_output_gm.sp | pa_output alone (signoff/pa_output.toml): its transconductance at 2.4 GHz into 100 ohm with 0.3 nH in its ground |
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
 | startup (crossings only) | bench/startup.sp | settled value and settling time of the driver's collector, VCASC, the DAC's REF and VBIAS and Iq after a supply ramp from zero, and the IBIAS pin's peak |
