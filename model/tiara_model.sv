@@ -8,21 +8,21 @@
 `include "tiara_params.svh"
 `endif
 
-// Defaults: the set of `signoff sim signoff/tiara.toml model --corner tt` on commit eff7439
+// Defaults: tiara_params.svh of the 27 C run of `make model-records` (tt) on commit f798d03
 `ifndef TIARA_IQ0_MA
-`define TIARA_IQ0_MA 5.5358             // Iq at code 0 with the half step off, at IBIAS = 10 uA
+`define TIARA_IQ0_MA 5.36243            // Iq at code 0 with the half step off, at IBIAS = 10 uA
 `endif
 `ifndef TIARA_IQ_LSB_MA
-`define TIARA_IQ_LSB_MA 0.135829        // Iq step of one code
+`define TIARA_IQ_LSB_MA 0.141022        // Iq step of one code
 `endif
 `ifndef TIARA_IQ_CURVE_MA
-`define TIARA_IQ_CURVE_MA 4.43189e-05   // second-order term of Iq against DAC units, per unit squared
+`define TIARA_IQ_CURVE_MA 3.32609e-05   // second-order term of Iq against DAC units, per unit squared
 `endif
 `ifndef TIARA_IQ_BASE_UNITS
-`define TIARA_IQ_BASE_UNITS 50.6000     // DAC units that are on at code 0, so IBIAS scales them with the code
+`define TIARA_IQ_BASE_UNITS 46.7000     // DAC units that are on at code 0, so IBIAS scales them with the code
 `endif
 `ifndef TIARA_IQ_HALF_UNITS
-`define TIARA_IQ_HALF_UNITS 0.5000      // DAC units of the half-step cell, which is on while EN is low
+`define TIARA_IQ_HALF_UNITS 0.4900      // DAC units of the half-step cell, which is on while EN is low
 `endif
 `ifndef TIARA_CMP_TH_MA
 `define TIARA_CMP_TH_MA 10              // comparator threshold in Iq at IREF = 100 uA, from a DC run
@@ -31,16 +31,16 @@
 `define TIARA_RSENSE_OHM 11.9789        // sense resistor, to refer an input offset to Iq
 `endif
 `ifndef TIARA_CMP_DELAY_NS
-`define TIARA_CMP_DELAY_NS 5.0          // falling CLK edge to a valid decision at the CMP pin, from a transient
+`define TIARA_CMP_DELAY_NS 4.632        // falling CLK edge to a valid decision at the CMP pin, from a transient
 `endif
 `ifndef TIARA_DRIVER_CASES
-`define TIARA_DRIVER_CASES 3            // IBIAS values of the driver runs
+`define TIARA_DRIVER_CASES 3            // number of IBIAS values with a driver run
 `endif
 `ifndef TIARA_DRIVER_IBIAS_UA
 `define TIARA_DRIVER_IBIAS_UA '{8.000, 10.000, 12.000}
 `endif
 `ifndef TIARA_DRIVER_GAIN
-`define TIARA_DRIVER_GAIN '{0.95138, 0.95138, 0.95138}  // DRIVE against VSS over the source EMF at 2.4 GHz
+`define TIARA_DRIVER_GAIN '{0.999469, 1.017847, 1.019770}  // DRIVE against VSS over the source EMF at 2.4 GHz
 `endif
 `ifndef TIARA_DRIVER_POINTS
 `define TIARA_DRIVER_POINTS 7
@@ -49,28 +49,28 @@
 `define TIARA_DRIVER_PIN_DBM '{-26.000, -16.000, -12.000, -10.000, -8.000, -6.000, -4.000}
 `endif
 `ifndef TIARA_DRIVER_COMPRESSION_DB
-`define TIARA_DRIVER_COMPRESSION_DB '{'{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}, '{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}, '{0.00000, 0.05456, 0.16055, 0.27527, 0.46929, 0.81798, 1.52047}}
+`define TIARA_DRIVER_COMPRESSION_DB '{'{0.00000, 0.06377, 0.19351, 0.34968, 0.66616, 1.34600, 2.59093}, '{0.00000, 0.04463, 0.13463, 0.23794, 0.42160, 0.77850, 1.63148}, '{0.00000, 0.03585, 0.10826, 0.19024, 0.32646, 0.55694, 1.12317}}
 `endif
 `ifndef TIARA_OUT_GM_MS
-`define TIARA_OUT_GM_MS 75.8244         // collector current over IN against VSS at 2.4 GHz
+`define TIARA_OUT_GM_MS 65.568          // collector current over IN against VSS at 2.4 GHz
 `endif
 `ifndef TIARA_OUT_IQ_MA
-`define TIARA_OUT_IQ_MA 9.98775         // Iq at which the transconductance and degeneration were taken
+`define TIARA_OUT_IQ_MA 9.97072         // Iq at which the transconductance and degeneration were taken
 `endif
 `ifndef TIARA_OUT_DEGENERATION
-`define TIARA_OUT_DEGENERATION 1.78462  // emitter degeneration over Vt / Iq, fitted at 2.4 GHz
+`define TIARA_OUT_DEGENERATION 1.96251  // emitter degeneration over Vt / Iq, fitted at 2.4 GHz
 `endif
 `ifndef TIARA_LOAD_OHM
-`define TIARA_LOAD_OHM 96.1968          // magnitude of the collector load at 2.4 GHz
+`define TIARA_LOAD_OHM 96.2029          // magnitude of the collector load at 2.4 GHz
 `endif
 `ifndef TIARA_TRANSFER_OHM
-`define TIARA_TRANSFER_OHM 63.5469      // load voltage over collector current at 2.4 GHz
+`define TIARA_TRANSFER_OHM 63.5509      // load voltage over collector current at 2.4 GHz
 `endif
 `ifndef TIARA_COLLECTOR_V
-`define TIARA_COLLECTOR_V 3.12861       // collector voltage at Iq
+`define TIARA_COLLECTOR_V 3.1289        // collector voltage at Iq
 `endif
 `ifndef TIARA_KNEE_V
-`define TIARA_KNEE_V 0.844001           // collector voltage where the stage current falls by 10% near its peak
+`define TIARA_KNEE_V 0.843407           // collector voltage where the stage current falls by 10% near its peak
 `endif
 
 // Iq = Iq0 + lsb s + curve s^2, with s = (IBIAS / 10 uA) (base + n) - base and n = code, plus the

@@ -70,7 +70,7 @@ One whole `.ci/run` on a clean clone of commit f9211b6, with an empty HOME and n
 | logic_hold_fast | 0.14 ns | fast corner of the flow | at least 0 |
 | driver_compression | 0.41 dB | ff_hot | at most 0.5 dB |
 
-The second harmonic misses its stretch target (-33.8 dBc at tt, target -35 dBc), which gates nothing. S21 runs from 16.64 to 20.06 dB over the corners and temperatures, a spread of 3.4 dB. Beyond the nominal board, the amplifier stays stable with up to 0.45 nH of ground return at every corner and temperature (doc/ground_margin.md), and the cascode's Vcb stays within its 3.5 V budget into a load of up to 1.5:1 at inductive phases but not at 3:1 (doc/load_mismatch.md). doc/current_density.md gives the DC current and capacity of every path of the drawn cores. The crossing records are in doc/crossings.md, the 200-sample mismatch record in doc/mismatch.md, the model's records in doc/model.md and the check of the calibration gain against a 1 ps run in doc/gain_1ps_check.md. Those four records were made before the gain-setting resistors moved to rppd, and were not run again on this design.
+The second harmonic misses its stretch target (-33.8 dBc at tt, target -35 dBc), which gates nothing. S21 runs from 16.64 to 20.06 dB over the corners and temperatures, a spread of 3.4 dB. Beyond the nominal board, the amplifier stays stable with up to 0.45 nH of ground return at every corner and temperature (doc/ground_margin.md), and the cascode's Vcb stays within its 3.5 V budget into a load of up to 1.5:1 at inductive phases but not at 3:1 (doc/load_mismatch.md). doc/current_density.md gives the DC current and capacity of every path of the drawn cores. The crossing records are in doc/crossings.md, the 200-sample mismatch record in doc/mismatch.md, the check of the calibration gain against a 1 ps run in doc/gain_1ps_check.md, and those three records were made before the gain-setting resistors moved to rppd and were not run again on this design. The model's records in doc/model.md come from `make model-records` on commit f798d03, on the current design.
 
 ## Tools and set-up
 
@@ -149,7 +149,7 @@ Some decks run outside CI, from bench/crossings.toml, a configuration with the c
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 3.4 minutes at tt and ss_cold and 3.6 minutes at ff_hot on commit eff7439, with other simulations running on the machine. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 5.9 minutes at tt and 6.5 minutes at ss_cold on commit ba2b8d6, of which the three driver runs at 8, 10 and 12 uA take about 4 minutes, and 5.4 to 5.8 minutes at tt and -40, 27 and 105 C in `make model-records` on commit f798d03, each beside other simulations on the machine. It took 3.8 minutes at tt before the driver was run at three IBIAS values. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive. The model_calibration bench makes only the comparator's DC and delay runs and the Iq runs, and took 11 to 17 s a corner on commit f798d03.
 
 ### Bias loops
 
@@ -294,4 +294,4 @@ The worst setup paths are the code outputs against their 20 ns budget. The worst
 
 signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Every row and planted fault of the specification is built and met. The list holds two items of the project's own: the cascode's Vcb into a mismatched load, which exceeds the 3.5 V budget of the plan (doc/load_mismatch.md, doc/notes/load_mismatch_clamp.md), and the specification's switched-gain step, which is not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
 
-These were not checked: the voltages across the sg13_hv devices against the kit's safe operating area (during the supply ramp the IBIAS pin peaks at 4.87 V at ss_cold_hv, and the DAC's input device sees 3.98 V from drain to source, from the startup deck of `make crossings` on commit 728fc33 with the RF cores extracted), and the amplifier's noise. The flow times both of its corners with the platform's one set of RC rules. The crossing and mismatch records (doc/crossings.md, doc/mismatch.md) and the model records (doc/model.md) were made on commit 728fc33 and earlier, before the gain-setting resistors moved to rppd, and were not run again on this design. pa_output's VSS pin sits at the end of the array beside the bias block, not at its middle as the floor plan first placed it, so that the bias currents return to it without running under the array.
+These were not checked: the voltages across the sg13_hv devices against the kit's safe operating area (during the supply ramp the IBIAS pin peaks at 4.87 V at ss_cold_hv, and the DAC's input device sees 3.98 V from drain to source, from the startup deck of `make crossings` on commit 728fc33 with the RF cores extracted), and the amplifier's noise. The flow times both of its corners with the platform's one set of RC rules. The crossing and mismatch records (doc/crossings.md, doc/mismatch.md) were made on commit 728fc33, before the gain-setting resistors moved to rppd, and were not run again on this design. pa_output's VSS pin sits at the end of the array beside the bias block, not at its middle as the floor plan first placed it, so that the bias currents return to it without running under the array.
