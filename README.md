@@ -149,7 +149,7 @@ Some decks run outside CI, from bench/crossings.toml, a configuration with the c
 
 The small-signal and compression benches find the calibrated code with a DC bisection in the deck. The compression drive is written by `make schedule` (tools/schedule.py): 1 dB steps of 20 carrier periods from -26 to -4 dBm, with the steps from -16 to -5 dBm held for 60 periods (25 ns) so that both stages' mean currents settle before they are read. In the runs of the driver's note the mean output current moved by less than 0.2% between 10-period windows after the first 30 periods of a held step. The post script fails the run if a held step's mean currents still move by 0.5% or more, or if the step at the P1dB drive or the step 3 dB below it is not a held one.
 
-The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 5.9 minutes at tt and 6.5 minutes at ss_cold on commit ba2b8d6, of which the three driver runs at 8, 10 and 12 uA take about 4 minutes, and 5.4 to 5.8 minutes at tt and -40, 27 and 105 C in `make model-records` on commit f798d03, each beside other simulations on the machine. It took 3.8 minutes at tt before the driver was run at three IBIAS values. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive. The model_calibration bench makes only the comparator's DC and delay runs and the Iq runs, and took 11 to 17 s a corner on commit f798d03.
+The calibration bench ramps the supplies from zero in 0.5 us (the board's `tramp`), releases RST_N at 1.25 us, reads Iq 0.25 us after DONE, takes its error against IREF x Rref / Rsense (10 mA at 100 uA) and then applies a -25 dBm tone for 20 carrier periods. The time step is capped at 0.5 ns and truncation control refines it at the clock edges and under the tone. At tt this cap gave the same Iq error (-0.115%) and tone gain (19.52 dB) as a 0.1 ns cap, in 56 s instead of 149 s (`signoff sim signoff/tiara.toml calibration --corner tt` with each cap on commit e176829, RF cores extracted), and `make gain-1ps-check` puts its gain 0.022 dB from a 1 ps run (doc/gain_1ps_check.md). One compression run on the two extracted cores took about 3.6 minutes on that commit. One model bench run took 5.4 minutes at tt (the 27 C run of `make model-records` on commit f798d03), 5.5 minutes at ss_cold and 5.6 minutes at ff_hot (`signoff sim signoff/tiara.toml model --corner ss_cold,ff_hot -j 2` on commit f21f734), each beside other simulations on the machine. The three driver runs at 8, 10 and 12 uA take about 4 of those minutes, and the bench took 3.8 minutes at tt before the driver was run at three IBIAS values. Its transistor run holds only a small-signal step and four held steps around the model's P1dB drive. The model_calibration bench makes only the comparator's DC and delay runs and the Iq runs, and took 11 to 17 s a corner on commit f798d03.
 
 ### Bias loops
 

@@ -135,7 +135,19 @@ The model's P1dB sits 0.09 to 0.32 dB below the transistors' at the three corner
 | ss_cold | 8.11 dBm | 8.43 dBm | 0.28 / 0.32 dB | 0.72 / 0.68 dB |
 | ff_hot | 9.06 dBm | 9.15 dBm | 0.38 / 0.42 dB | 0.63 / 0.58 dB |
 
-The transistor P1dB of the model bench comes from its own short run of the whole circuit, which holds only the steps around the model's P1dB, so it differs slightly from the compression bench's p1db figure. doc/model.md records the model's AM-AM curve and its calibration over IBIAS from 8 to 12 uA and over temperature, from commit c80a5cf, before the gain-setting resistors moved to rppd; it was not run again on this design.
+The transistor P1dB of the model bench comes from its own short run of the whole circuit, which holds only the steps around the model's P1dB, so it differs slightly from the compression bench's p1db figure.
+
+Two project rows on the model were added after that CI run. model_iq_error takes the model's calibrated Iq against IREF x 100 from the model_calibration bench, whose comparator threshold and Iq against code come from block runs at the corner, so a wrong Rref fails it as it fails iq_error. model_degeneration_fit holds the rms misfit of the output stage's clipping fit to 1.5%, which keeps the fit's share of the model's P1dB error below 0.81 dB. The figures below come from `signoff sim signoff/tiara.toml model_calibration --corner tt,ss_cold,ff_hot` on commit f798d03, from the 27 C run of `make model-records` on that commit (tt) and from `signoff sim signoff/tiara.toml model --corner ss_cold,ff_hot` on commit f21f734, with the RF cores extracted. The model P1dB figures of these runs equal those of the table above.
+
+| Figure | tt | ss_cold | ff_hot | Limit | From |
+|---|---|---|---|---|---|
+| model_iq_error (model_calibration.iq_error_pct) | -0.21% | +0.11% | -0.28% | within 6% | model, block runs at the corner |
+| the same with Rref one unit short | -10.21% | -9.70% | -10.40% | within 6% | model, on a copy with tests/faults/rref_unit_short.patch |
+| model_degeneration_fit (model.degeneration_fit_rms_pct) | 1.11% | 0.88% | 1.13% | at most 1.5% | model fitted to a pa_output run |
+| mean output-stage current at P1dB, model / transistors | 11.82 / 11.31 mA | 10.91 / 11.05 mA | 12.54 / 11.75 mA | none | model and its transistor run |
+| comparator decision after the falling CLK edge (model.cmp_delay_ns) | 4.63 ns | 8.49 ns | 3.74 ns | none | sense_comparator transient, 0.4 and 1.5 mV of overdrive |
+
+The model's driver follows IBIAS from 8 to 12 uA, and its P1dB at tt and 27 C runs from 7.82 dBm at 8 uA to 8.73 dBm at 12 uA. doc/model.md records the model's AM-AM curve, its P1dB and its calibration over IBIAS and over temperature, from `make model-records` on commit f798d03.
 
 ### Crossings and mismatch
 
