@@ -363,3 +363,129 @@ cases below are those runs and readings, made on commit a949fa0.
        and bias_dac follows the convention of the other schematics.
      - ``make layout`` wrote the same GDS before and after the move (XOR of
        both cores). Every bench names bias_dac's nets.
+
+Reset release, the model's own rows and the gain step
+-----------------------------------------------------
+
+A reading of the plan for the modes found two faults (15 and 19 in its
+numbering), and a review of commit a949fa0 found one fault in the logic and
+four in the model that the sign-off passed. Findings 16 to 18 of that reading
+concern power-down (TXON), which is not built yet, and are taken up with it.
+The figures of R3-1 and R3-7 are hand estimates from that reading, and the
+others are runs of commit a949fa0 or later, as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 22 21
+
+   * - #
+     - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - A reset synchroniser breaks the 8-cycle search (finding 15)
+     - blocker
+     - Two synchroniser flops in front of the 7-cycle search put DONE at
+       5.5 us with RST_N released at 1.25 us, 9 cycles, and the calibration
+       bench read DONE and Iq at 4.74 us, inside the search.
+     - Reset presets the trial code, and the synchroniser's output raises EN
+       on the edge that takes the first trial, so DONE rises on the 8th rising
+       edge after the release. The calibration bench releases RST_N at 0.8 us
+       and keeps its read times.
+     - The search_cycles rows (8 at every corner and sample). The logic
+       bench's release at 19 phases of CLK.
+   * - R3-2
+     - A release near a rising edge locks the search
+     - blocker
+     - Every flop was released by RST_N at once. Released close to a rising
+       edge, EN left reset while the trial bit stayed clear, and the state
+       EN = 1, trial = 0 held for ever: DONE never rose and the half-step cell
+       stayed off (a copy of the logic bench showed code 32 with DONE low
+       after 20 more edges, and the old RTL after 40,
+       doc/notes/cal_sar_reset_release.md).
+     - A two-flop synchroniser releases the search, and a search that holds
+       EN high with no bit under trial restarts at code 32 on the next edge.
+       The flow treats RST_N as a false path into the first flop and checks
+       recovery and removal of the 17 flops it releases.
+     - logic_bench: releases from 1 ps before to 1 ps after a rising edge,
+       and the trial cleared after each of edges 2 to 7 (DONE on edge k + 7).
+       logic_reset: releases 1 ps either side of a rising edge. The rows
+       logic_recovery_slow, logic_removal_slow, logic_recovery_fast and
+       logic_removal_fast. Metastability is not rated, because the kit's
+       Liberty has no resolution data.
+   * - R3-3
+     - FAULT's wording hid a valid calibration
+     - minor
+     - The datasheet said that FAULT marks a search that ran out of range,
+       but a target less than one step above the current at code 0 also ends
+       there with FAULT, with Iq within a step of its target.
+     - The datasheet and README say so plainly.
+     - logic_bench: targets a quarter, a half and three quarters of a step
+       above code 0 end at code 0 with FAULT.
+   * - R3-4
+     - The Rref fault named no model row
+     - major
+     - The Rref fault moves the model's comparator threshold from 10 to
+       9 mA, but its entry named only iq_error, a transistor row, and
+       model_p1db stayed met with the patch (-0.45 dB), so a model that
+       ignored the threshold would pass.
+     - The model_calibration bench calibrates the model from the block runs
+       that its calibration takes, and the row model_iq_error holds its Iq
+       within 6% of IREF x 100. The patch has a second fault entry that names
+       that row.
+     - Fault rref_unit_short_model: model_iq_error read -10.21, -9.70 and
+       -10.40% with the patch (doc/notes/rref_unit_short.md).
+   * - R3-5
+     - Typed-in comparator delay and a driver fixed against IBIAS
+     - major
+     - TIARA_CMP_DELAY_NS was typed in (5 ns) while the crossings record
+       decisions up to 10.5 ns after the falling edge. IBIAS sets the driver's
+       current, but the model's driver was fixed and the model printed a
+       P1dB for any IBIAS.
+     - The delay comes from a transient of sense_comparator at the corner
+       (model/decks/sense_delay.cir). The driver's gain and AM-AM come from
+       block runs at 8, 10 and 12 uA, and the model refuses an IBIAS outside
+       them.
+     - The model bench prints cmp_delay_ns and the driver figures at each
+       IBIAS. tests/test_model.py interpolates and refuses IBIAS.
+   * - R3-6
+     - No row bounded the output stage's degeneration fit
+     - major
+     - The degeneration was fitted on the transistor clipping at the drive
+       where P1dB is judged, and a poor fit could hide inside the 1 dB
+       window of model_p1db.
+     - The bench prints the fit's residual and the model's mean output
+       current at P1dB beside the transistors', and the row
+       model_degeneration_fit holds the rms misfit to 1.5%. The model's
+       defaults and doc/model.md come from make model-records.
+     - model_degeneration_fit at every corner. doc/model.md.
+   * - R3-7
+     - A gain step switched at DC moves Iq (finding 19)
+     - major
+     - A 10 dB step by switching the driver's degeneration moves DRIVE by
+       0.36 V, and the eight 1 pF coupling MIMs push up to 2.9 pC into VBIAS,
+       so Iq rises by 15% or more for tens of ns and an edge near a strobe
+       corrupts that trial.
+     - The step switches only MIM-coupled shunts on the driver's OUT and
+       base, with keepers on the switch drains, so no DC level moves. The
+       switch gates move through 100 kohm (doc/notes/gain_switch_charge.md),
+       and cal_sar takes GAIN through two flops and only once DONE is high.
+     - The rows gain_step, s11_low_gain, mu_low_gain, iq_low_gain,
+       ground_loop_low_gain, ground_loop_crossing_low_gain,
+       kick_decay_low_gain, op1db_low_gain, gain_transition_envelope and
+       gain_transition_iq. The logic bench toggles GAIN every 230 ns through
+       every search. The model bench prints the model's gain step beside the
+       transistors'.
+   * - R3-8
+     - The OUT shunt lets the driver compress first at low gain
+     - minor
+     - With OUT shunted, the same DRIVE swing needs about twice the current
+       from the driver's 6.1 mA source, so output P1dB at GAIN low is 5.6 to
+       6.5 dBm against 7.5 to 8.9 dBm at GAIN high, and the driver's own
+       compression is 0.66 to 0.73 dB. A matched attenuator ahead of the base
+       would avoid it, but its series switch has about 125 ohm of sg13_hv at
+       the base's DC level (doc/notes/gain_step_topology.md).
+     - Kept, and held by op1db_low_gain (at least 5 dBm).
+     - op1db_low_gain at the three corners.

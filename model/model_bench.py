@@ -444,6 +444,7 @@ def driver_amam(env, code, ibias_ua, levels=None):
     text = run_deck(env, name, f"Model bench: driver AM-AM into the output stage's input at IBIAS {ibias_ua:g} uA",
                     "driver_amam", params=params, settings={"datafile": f"{name}.dat"}, before=[drive])
     gain_re, gain_im = tagged(text, "driver_ac", 2, name)[0]
+    low_re, low_im = tagged(text, "driver_ac_low", 2, name)[0]
     driver_ic, _ = tagged(text, "driver_op", 2, name)[0]
 
     time_s, data = read_data(env, f"{name}.dat", ("v_drive", "i_driver", "i_output"))
@@ -472,7 +473,8 @@ def driver_amam(env, code, ibias_ua, levels=None):
         "ibias_ua": ibias_ua,
         "code": code,
         "gain": abs(complex(gain_re, gain_im)),
-        "gain_step": 10 ** (reference["gain"] / 20),
+        "gain_low": abs(complex(low_re, low_im)),
+        "gain_reference_step": 10 ** (reference["gain"] / 20),
         "ic_ma": 1e3 * driver_ic,
         "table": [(row["pin"], row["compression"]) for row in rows],
     }
@@ -490,7 +492,8 @@ def driver_cases(env, fit, threshold_ma, code):
     for case in cases:
         suffix = f"{case['ibias_ua']:g}ua"
         figures[f"driver_gain_{suffix}"] = case["gain"]
-        figures[f"driver_gain_step_{suffix}"] = case["gain_step"]
+        figures[f"driver_gain_reference_step_{suffix}"] = case["gain_reference_step"]
+        figures[f"driver_gain_low_{suffix}"] = case["gain_low"]
         figures[f"driver_ic_ma_{suffix}"] = case["ic_ma"]
         figures[f"driver_code_{suffix}"] = case["code"]
     return figures, cases
@@ -526,6 +529,7 @@ def params_lines(corner, temp, figures, cases=None):
         f"`define TIARA_DRIVER_CASES {len(cases)}",
         f"`define TIARA_DRIVER_IBIAS_UA {sv_list([case['ibias_ua'] for case in cases], 3)}",
         f"`define TIARA_DRIVER_GAIN {sv_list([case['gain'] for case in cases], 6)}",
+        f"`define TIARA_DRIVER_GAIN_LOW {sv_list([case['gain_low'] for case in cases], 6)}",
         f"`define TIARA_DRIVER_POINTS {len(axis)}",
         f"`define TIARA_DRIVER_PIN_DBM {sv_list(axis, 3)}",
         "`define TIARA_DRIVER_COMPRESSION_DB '{"
@@ -581,7 +585,7 @@ def run_model(env, calibration=False):
     values = model_figures(run.stdout)
     wanted = ["code", "iq_ma", "iq_error_pct", "fault"]
     if not calibration:
-        wanted += ["gain_db", "ip1db_dbm", "op1db_dbm", "driver_compression_db", "output_compression_db", "mean_ma"]
+        wanted += ["gain_db", "gain_step_db", "ip1db_dbm", "op1db_dbm", "driver_compression_db", "output_compression_db", "mean_ma"]
     missing = [name for name in wanted if name not in values or not math.isfinite(values[name])]
     if missing:
         raise BenchError("the model printed no " + ", ".join(missing))
@@ -600,6 +604,7 @@ def transistor_p1db(env, centre_dbm):
     drive, table = write_drive(env, "compression_bracket", steps)
     text = run_deck(env, "compression_bracket", "Model bench: whole-circuit compression around the model's P1dB",
                     "compression_bracket", before=[drive])
+    step_db = tagged(text, "chain_gain_step", 1, "compression_bracket")[0][0]
     codes = re.findall(r"^code = (\d+)\s*$", text, re.MULTILINE)
     if len(codes) != 1:
         raise BenchError("compression_bracket: no trim search code in the log")
@@ -627,6 +632,7 @@ def transistor_p1db(env, centre_dbm):
         "code": int(codes[0]),
         "mean_ma": 1e3 * compression.interpolate(held, "i_output", ip1db),
         "gain_db": reference["gain"],
+        "gain_step_db": step_db,
         "ip1db_dbm": ip1db,
         "op1db_dbm": op1db,
         "driver_compression_db": driver,
@@ -693,6 +699,7 @@ def main(argv=None):
             print(f"transistor_{name} = {value:.6g}")
         print(f"mean_error_pct = {100 * (model['mean_ma'] / transistors['mean_ma'] - 1):.4f}")
         print(f"p1db_error_db = {model['op1db_dbm'] - transistors['op1db_dbm']:.4f}")
+        print(f"gain_step_error_db = {model['gain_step_db'] - transistors['gain_step_db']:.4f}")
     progress(f"finished in {time.monotonic() - start:.0f} s")
     return 0
 

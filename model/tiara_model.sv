@@ -42,6 +42,9 @@
 `ifndef TIARA_DRIVER_GAIN
 `define TIARA_DRIVER_GAIN '{0.999469, 1.017847, 1.019770}  // DRIVE against VSS over the source EMF at 2.4 GHz
 `endif
+`ifndef TIARA_DRIVER_GAIN_LOW
+`define TIARA_DRIVER_GAIN_LOW '{0.330000, 0.336000, 0.337000}  // the same with GAIN low
+`endif
 `ifndef TIARA_DRIVER_POINTS
 `define TIARA_DRIVER_POINTS 7
 `endif
@@ -130,12 +133,14 @@ module tiara_driver (
     input  real pin_dbm,
     input  real ibias_ua,
     output real drive_v,
-    output real compression_db
+    output real compression_db,
+    output real step_db
 );
     localparam int CASES = `TIARA_DRIVER_CASES;
     localparam int POINTS = `TIARA_DRIVER_POINTS;
     real case_ua   [0:CASES-1] = `TIARA_DRIVER_IBIAS_UA;
     real case_gain [0:CASES-1] = `TIARA_DRIVER_GAIN;
+    real case_low  [0:CASES-1] = `TIARA_DRIVER_GAIN_LOW;
     real table_dbm [0:POINTS-1] = `TIARA_DRIVER_PIN_DBM;
     real table_db  [0:CASES-1][0:POINTS-1] = `TIARA_DRIVER_COMPRESSION_DB;
 
@@ -165,6 +170,7 @@ module tiara_driver (
             low = low + 1;
         share = (ibias_ua - case_ua[low]) / (case_ua[low+1] - case_ua[low]);
         gain = case_gain[low] + share * (case_gain[low+1] - case_gain[low]);
+        step_db = 20.0 * $log10(gain / (case_low[low] + share * (case_low[low+1] - case_low[low])));
         compression_db = compression(low, pin_dbm) + share * (compression(low + 1, pin_dbm) - compression(low, pin_dbm));
         emf_v = 2.0 * $sqrt(2.0 * 50.0 * 1.0e-3 * 10.0 ** (pin_dbm / 10.0));
         drive_v = gain * emf_v * 10.0 ** (-compression_db / 20.0);
@@ -235,13 +241,15 @@ module tiara_chain (
     output real gain_db,
     output real driver_compression_db,
     output real output_compression_db,
-    output real mean_ma
+    output real mean_ma,
+    output real gain_step_db
 );
     real drive_v;
     real swing_v;
 
+    // Only the driver switches its gain, so the chain's small-signal step is the driver's
     tiara_driver u_driver (.pin_dbm(pin_dbm), .ibias_ua(ibias_ua), .drive_v(drive_v),
-                           .compression_db(driver_compression_db));
+                           .compression_db(driver_compression_db), .step_db(gain_step_db));
     tiara_output u_output (.drive_v(drive_v), .iq_ma(iq_ma), .pout_dbm(pout_dbm),
                            .compression_db(output_compression_db), .mean_ma(mean_ma), .swing_v(swing_v));
     assign gain_db = pout_dbm - pin_dbm;

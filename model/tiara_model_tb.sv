@@ -18,7 +18,8 @@ module tiara_model_tb;
     real        offset_mv = 0.0;
     real        iq_ma;
 
-    cal_sar     u_sar   (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .en(en), .done(done), .fault(fault));
+    cal_sar     u_sar   (.clk(clk), .rst_n(rst_n), .cmp(cmp), .gain(1'b1), .code(code), .en(en), .done(done),
+                         .fault(fault), .gain_held());
     tiara_plant u_plant (.clk(clk), .code(code), .en(en), .ibias_ua(ibias_ua), .iref_ua(iref_ua),
                          .offset_mv(offset_mv), .iq_ma(iq_ma), .cmp(cmp));
 
@@ -26,9 +27,10 @@ module tiara_model_tb;
     always #250 clk = ~clk;
 
     real pin_dbm = -40.0;
-    real pout_dbm, gain_db, driver_db, output_db, mean_ma;
+    real pout_dbm, gain_db, driver_db, output_db, mean_ma, gain_step_db;
     tiara_chain u_chain (.pin_dbm(pin_dbm), .ibias_ua(ibias_ua), .iq_ma(iq_ma), .pout_dbm(pout_dbm), .gain_db(gain_db),
-                         .driver_compression_db(driver_db), .output_compression_db(output_db), .mean_ma(mean_ma));
+                         .driver_compression_db(driver_db), .output_compression_db(output_db), .mean_ma(mean_ma),
+                         .gain_step_db(gain_step_db));
 
     real first_dbm = -30.0;
     real last_dbm = 0.0;
@@ -98,6 +100,7 @@ module tiara_model_tb;
         pin_dbm = ip1db;
         #1;
         $display("gain_db = %.4f", gain_ss);
+        $display("gain_step_db = %.4f", gain_step_db);
         $display("ip1db_dbm = %.4f", ip1db);
         $display("op1db_dbm = %.4f", op1db);
         $display("driver_compression_db = %.4f", driver_db);

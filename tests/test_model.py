@@ -134,10 +134,10 @@ def test_search_code_keeps_iq_at_or_below_the_threshold():
     assert model_bench.search_code(fit, 8.0, 10.0) > model_bench.search_code(fit, 12.0, 10.0)
 
 
-def driver_case(ibias, gain, scale):
+def driver_case(ibias, gain, scale, step_db=10.0):
     table = [(pin, scale * db) for pin, db in ((-26.0, 0.0), (-16.0, 0.05), (-12.0, 0.15), (-10.0, 0.27),
                                                (-8.0, 0.46), (-6.0, 0.8), (-4.0, 1.5))]
-    return {"ibias_ua": ibias, "gain": gain, "table": table}
+    return {"ibias_ua": ibias, "gain": gain, "gain_low": gain * 10 ** (-step_db / 20), "table": table}
 
 
 def model_params(tmp_path, cases):
@@ -171,6 +171,18 @@ def test_model_interpolates_the_driver_between_ibias_runs(tmp_path):
     assert gains[10] - gains[8] == pytest.approx(20 * math.log10(1.0 / 0.9), abs=0.01)
     assert gains[12] - gains[10] == pytest.approx(20 * math.log10(1.1 / 1.0), abs=0.01)
     assert gains[8] < gains[9] < gains[10]
+
+
+def test_model_gain_step_is_the_drivers(tmp_path):
+    cases = [driver_case(8.0, 0.9, 2.0, 9.0), driver_case(10.0, 1.0, 1.0, 9.5), driver_case(12.0, 1.1, 0.5, 10.5)]
+    binary = model_params(tmp_path, cases)
+    status, text = run_model(binary, "+ibias_ua=10")
+    assert status == 0, text
+    assert figures(text)["gain_step_db"] == pytest.approx(9.5, abs=1e-3)
+    status, text = run_model(binary, "+ibias_ua=11")
+    assert status == 0, text
+    low = 0.5 * (1.0 * 10 ** (-9.5 / 20) + 1.1 * 10 ** (-10.5 / 20))
+    assert figures(text)["gain_step_db"] == pytest.approx(20 * math.log10(1.05 / low), abs=1e-3)
 
 
 def test_model_refuses_an_ibias_without_block_runs(tmp_path):

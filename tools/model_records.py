@@ -45,7 +45,7 @@ def read_run(folder):
         values = figures(stream.read())
     for name in ("p1db_error_db", "model_op1db_dbm", "transistor_op1db_dbm", "model_mean_ma", "transistor_mean_ma",
                  "degeneration_fit_rms_pct", "degeneration", "threshold_ma", "cmp_delay_ns", "iq_half_units", "driver_gain_8ua", "driver_gain_10ua",
-                 "driver_gain_12ua"):
+                 "driver_gain_12ua", "model_gain_step_db", "transistor_gain_step_db", "gain_step_error_db"):
         if name not in values:
             raise RecordError(f"{log}: no {name}, so the bench did not finish")
     return {"folder": folder, "corner": match.group(1), "temp": float(match.group(2)), "values": values}
@@ -188,6 +188,7 @@ def main(argv=None):
         "| TIARA_CMP_TH_MA, TIARA_RSENSE_OHM | comparator threshold IREF x Rref / Rsense, and Rsense | sense_comparator at DC |",
         "| TIARA_CMP_DELAY_NS | falling CLK edge to a valid CMP | sense_comparator alone, transient at 2 MHz |",
         "| TIARA_DRIVER_IBIAS_UA, TIARA_DRIVER_GAIN, TIARA_DRIVER_PIN_DBM, TIARA_DRIVER_COMPRESSION_DB | driver gain and AM-AM at each IBIAS | pa_driver with pa_output and bias_dac, AC and stepped drive, at 8, 10 and 12 uA |",
+        "| TIARA_DRIVER_GAIN_LOW | driver gain at GAIN low at each IBIAS | the same, AC with GAIN low |",
         "| TIARA_OUT_GM_MS, TIARA_OUT_IQ_MA | output-stage transconductance at Iq | pa_output with bias_dac at the calibrated code, AC |",
         "| TIARA_OUT_DEGENERATION | degeneration at 2.4 GHz | the same, stepped drive |",
         "| TIARA_LOAD_OHM, TIARA_TRANSFER_OHM, TIARA_COLLECTOR_V | collector load and its transfer to 50 ohm, collector voltage | the same, AC current into OUT and operating point |",
@@ -239,6 +240,21 @@ def main(argv=None):
                      f"{v['transistor_driver_compression_db']:.2f} dB | {v['model_output_compression_db']:.2f} / "
                      f"{v['transistor_output_compression_db']:.2f} dB | {v['model_mean_ma']:.2f} / "
                      f"{v['transistor_mean_ma']:.2f} mA |")
+
+    lines += [
+        "",
+        "### Gain step against temperature",
+        "",
+        "Only the driver switches its gain, so the model's small-signal step is the driver's gain at GAIN high over its gain "
+        "at GAIN low. The transistor step is the whole circuit's, from AC runs in both modes at the calibrated code.",
+        "",
+        "| Temperature | Model step | Transistor step | Error |",
+        "|---|---|---|---|",
+    ]
+    for run in runs:
+        v = run["values"]
+        lines.append(f"| {run['temp']:g} C | {v['model_gain_step_db']:.2f} dB | {v['transistor_gain_step_db']:.2f} dB | "
+                     f"{v['gain_step_error_db']:+.2f} dB |")
 
     lines += [
         "",

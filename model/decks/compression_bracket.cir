@@ -13,7 +13,8 @@ xboard rfsrc rfin rfout rfload vcc vccpa vss vdd_logic ibias iref board lgnd={lg
 
 * Drive through 50 ohm
 .param f0=2.4e9
-bdrive emf 0 v = v(env)*sin(2*pi*f0*time)
+bdrive emf_tran 0 v = v(env)*sin(2*pi*f0*time)
+vsmall emf emf_tran dc 0 ac 0
 rsource emf rfsrc 50
 rload rfload 0 50
 
@@ -32,6 +33,18 @@ set failed = 0
 if $failed > 0
   quit 1
 end
+
+* Small-signal gain step, the load voltage over the source EMF at GAIN high and low
+alter vsmall ac = 1
+ac lin 1 2.4G 2.4G
+let chain_high = mag(v(rfload))
+set chain_high = "$&chain_high"
+alter vgain dc = 0
+ac lin 1 2.4G 2.4G
+let chain_step = 20*log10($chain_high/mag(v(rfload)))
+echo "chain_gain_step $&chain_step"
+alter vgain dc = $vl
+alter vsmall ac = 0
 
 * Stepped drive at the calibrated code
 let stop_value = v(stop_time)

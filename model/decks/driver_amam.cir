@@ -4,7 +4,7 @@
 * drive envelope (venv, t_stop) before this file.
 
 * Device, its bias from the DAC's driver leg, and the output stage as its load
-xdrv rfin drive vcc vss pbias pa_driver
+xdrv rfin drive vcc vss pbias gain vdd_logic pa_driver
 xload drive vbias rfout vcc vss pa_output
 xdac ibias code5 code4 code3 code2 code1 code0 en vbias vcc vdd_logic vss pbias bias_dac
 cdrive drive vss 12f
@@ -30,6 +30,9 @@ vcode1 code1 0 dc {code1*vdd_logic}
 vcode0 code0 0 dc {code0*vdd_logic}
 ven en 0 dc 0
 
+* GAIN high for the stepped drive, low for one AC point
+vgain gain 0 dc {vdd_logic}
+
 * Drive through 50 ohm, envelope from the step table, with a series source for the AC gain
 .param f0=2.4e9
 bdrive emf_tran 0 v = v(env)*sin(2*pi*f0*time)
@@ -42,18 +45,29 @@ vstop stop_time 0 dc {t_stop}
 
 .control
 set num_threads=1
-save v(stop_time) v(drive) v(vss) v.xboard.viq#branch @q.xdrv.xq1.qnpn13g2[ic]
+save v(stop_time) v(drive) v(vss) v(gain) v.xboard.viq#branch @q.xdrv.xq1.qnpn13g2[ic]
 
 * Small-signal gain, DRIVE against VSS over the source EMF
 op
 let driver_ic = @q.xdrv.xq1.qnpn13g2[ic]
 let load_iq = i(v.xboard.viq)
 echo "driver_op $&driver_ic $&load_iq"
+* Each analysis starts a new plot, so GAIN's high level is carried in a variable.
+let gain_level = v(gain)
+set gain_level = "$&gain_level"
 alter vsmall ac = 1
 ac lin 1 2.4G 2.4G
 let gain_re = real(v(drive) - v(vss))
 let gain_im = imag(v(drive) - v(vss))
 echo "driver_ac $&gain_re $&gain_im"
+
+* Small-signal gain at GAIN low, then GAIN high again for the stepped drive
+alter vgain dc = 0
+ac lin 1 2.4G 2.4G
+let gain_re = real(v(drive) - v(vss))
+let gain_im = imag(v(drive) - v(vss))
+echo "driver_ac_low $&gain_re $&gain_im"
+alter vgain dc = $gain_level
 alter vsmall ac = 0
 
 * Stepped drive

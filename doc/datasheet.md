@@ -18,7 +18,7 @@ Every on-chip ground leaves through the one VSS pin. Every figure below was take
 | IREF | input | 100 uA out of the pin | calibration reference |
 | CLK | input | VDD_LOGIC | calibration clock, 2 MHz |
 | RST_N | input | VDD_LOGIC | reset, active low, asserted and released at any instant |
-| GAIN | input | VDD_LOGIC | gain step, high for the high gain of every figure in this datasheet |
+| GAIN | input | VDD_LOGIC | gain step: high gain (every figure in this datasheet unless Gain modes says otherwise), low for 10 dB less |
 | DONE | output | VDD_LOGIC | high once the search has ended and the code is held |
 | FAULT | output | VDD_LOGIC | high with DONE when the search ended at code 0 or 63 |
 
@@ -50,6 +50,25 @@ FAULT rises with DONE whenever the search ends at code 0 or 63. It marks a targe
 GAIN is synchronised by two flip-flops clocked by CLK and reaches the amplifier only while no search runs. Reset sets the high gain, and a search never sees a gain step: a level on GAIN is taken on a rising CLK edge only once DONE is high, that is, from the 9th rising edge after the release on. After DONE, a change of GAIN reaches the amplifier on the 3rd rising CLK edge after it (or on the 4th for a change within the setup time of an edge).
 
 Iq is not trimmed again after DONE. With the code held, Iq drifts by about 0.046% per kelvin (from 3.43% below to 3.23% above its target from -40 to 105 C after a calibration at 27 C, drift bench at tt of `make crossings` on commit 728fc33, before the gain-setting resistors moved to rppd and not run again since, RF cores extracted).
+
+## Gain modes
+
+GAIN selects one of two gains. At GAIN high the IP has the gain of every other figure in this datasheet. At GAIN low two MIM-coupled shunts in the driver are switched in, one on the driver's collector (OUT) and one on its base, and S21 falls by about 10 dB. The DC operating point is the same in both modes: the shunts carry no DC, their switch drains are held at VSS while open, and Iq, the driver's current and DRIVE's DC level do not move. The switch gates move over some 60 ns, so a GAIN edge pushes no charge step into the output stage's bias.
+
+| GAIN | S21 at 2.4 GHz | S11 at 2.4 GHz | Output P1dB | Iq |
+|---|---|---|---|---|
+| high | 18.27 dB (16.11 to 19.77 dB) | -13.9 dB (at most -11.9 dB) | 8.51 dBm (at least 8.30 dBm) | calibrated |
+| low | 7.98 dB (6.41 to 9.11 dB) | -12.6 dB (at most -10.1 dB) | 6.23 dBm (at least 5.61 dBm) | within 0.001% of high gain |
+
+The typical figure is at tt and 27 C, and the range covers the three corners at -40, 27 and 105 C (output P1dB at the corners' own temperatures). The step between the modes is 9.27 dB (ss_cold, 105 C) to 10.71 dB (ff_hot, 27 C). At GAIN low mu stays above 1.0074 from 0.1 to 10 GHz at the calibrated code and at code 63, the ground-return loop's return ratio is at most 0.192, and the kick decays. Output P1dB is lower at GAIN low, because the OUT shunt needs more of the driver's current for the same swing, and the driver's own compression at the output P1dB drive is 0.66 to 0.73 dB there. After a GAIN edge under a -25 dBm tone the output envelope is within 0.017 dB of its final value from 200 ns on, and the carrier-period mean of Iq stays within 0.77% of its value before the edge.
+
+These figures come from `signoff sim signoff/tiara.toml sparam groundloop kick transition --corner tt,ss_cold,ff_hot` and from the compression bench with `--at gain=0` on commit ee79ffd, with the RF cores extracted. The compression bench raises its drive by 7 dB at GAIN low, so that the same schedule brackets P1dB.
+
+![S21 in both gain modes](datasheet_gain_modes.png)
+
+S21 against frequency at 27 C and the three corners, at GAIN high (solid) and GAIN low (dashed).
+
+GAIN reaches the driver through cal_sar, as described under Start-up and calibration, so a change of GAIN takes effect on the 3rd or 4th rising CLK edge after it and never during a search.
 
 ## Typical performance
 
