@@ -8,42 +8,42 @@
 `include "tiara_params.svh"
 `endif
 
-// Defaults: tiara_params.svh of the 27 C run of `make model-records` (tt) on commit f798d03
+// Defaults: tiara_params.svh of the 27 C run of `make model-records` (tt) on commit 01f3b4f
 `ifndef TIARA_IQ0_MA
-`define TIARA_IQ0_MA 5.36243            // Iq at code 0 with the half step off, at IBIAS = 10 uA
+`define TIARA_IQ0_MA 5.36243              // Iq at code 0 with the half step off, at IBIAS = 10 uA
 `endif
 `ifndef TIARA_IQ_LSB_MA
-`define TIARA_IQ_LSB_MA 0.141022        // Iq step of one code
+`define TIARA_IQ_LSB_MA 0.141022          // Iq step of one code
 `endif
 `ifndef TIARA_IQ_CURVE_MA
-`define TIARA_IQ_CURVE_MA 3.32609e-05   // second-order term of Iq against DAC units, per unit squared
+`define TIARA_IQ_CURVE_MA 3.32609e-05     // second-order term of Iq against DAC units, per unit squared
 `endif
 `ifndef TIARA_IQ_BASE_UNITS
-`define TIARA_IQ_BASE_UNITS 46.7000     // DAC units that are on at code 0, so IBIAS scales them with the code
+`define TIARA_IQ_BASE_UNITS 46.7000       // DAC units that are on at code 0, so IBIAS scales them with the code
 `endif
 `ifndef TIARA_IQ_HALF_UNITS
-`define TIARA_IQ_HALF_UNITS 0.4900      // DAC units of the half-step cell, which is on while EN is low
+`define TIARA_IQ_HALF_UNITS 0.4900        // DAC units of the half-step cell, which is on while EN is low
 `endif
 `ifndef TIARA_CMP_TH_MA
-`define TIARA_CMP_TH_MA 10              // comparator threshold in Iq at IREF = 100 uA, from a DC run
+`define TIARA_CMP_TH_MA 10                // comparator threshold in Iq at IREF = 100 uA, from a DC run
 `endif
 `ifndef TIARA_RSENSE_OHM
-`define TIARA_RSENSE_OHM 11.9789        // sense resistor, to refer an input offset to Iq
+`define TIARA_RSENSE_OHM 11.9789          // sense resistor, to refer an input offset to Iq
 `endif
 `ifndef TIARA_CMP_DELAY_NS
-`define TIARA_CMP_DELAY_NS 4.632        // falling CLK edge to a valid decision at the CMP pin, from a transient
+`define TIARA_CMP_DELAY_NS 4.632          // falling CLK edge to a valid decision at the CMP pin, from a transient
 `endif
 `ifndef TIARA_DRIVER_CASES
-`define TIARA_DRIVER_CASES 3            // number of IBIAS values with a driver run
+`define TIARA_DRIVER_CASES 3              // number of IBIAS values with a driver run
 `endif
 `ifndef TIARA_DRIVER_IBIAS_UA
 `define TIARA_DRIVER_IBIAS_UA '{8.000, 10.000, 12.000}
 `endif
 `ifndef TIARA_DRIVER_GAIN
-`define TIARA_DRIVER_GAIN '{0.999469, 1.017847, 1.019770}  // DRIVE against VSS over the source EMF at 2.4 GHz
+`define TIARA_DRIVER_GAIN '{0.958988, 0.977913, 0.981974}    // DRIVE against VSS over the source EMF at 2.4 GHz
 `endif
 `ifndef TIARA_DRIVER_GAIN_LOW
-`define TIARA_DRIVER_GAIN_LOW '{0.330000, 0.336000, 0.337000}  // the same with GAIN low
+`define TIARA_DRIVER_GAIN_LOW '{0.295163, 0.301704, 0.304234}    // the same with GAIN low
 `endif
 `ifndef TIARA_DRIVER_POINTS
 `define TIARA_DRIVER_POINTS 7
@@ -52,28 +52,28 @@
 `define TIARA_DRIVER_PIN_DBM '{-26.000, -16.000, -12.000, -10.000, -8.000, -6.000, -4.000}
 `endif
 `ifndef TIARA_DRIVER_COMPRESSION_DB
-`define TIARA_DRIVER_COMPRESSION_DB '{'{0.00000, 0.06377, 0.19351, 0.34968, 0.66616, 1.34600, 2.59093}, '{0.00000, 0.04463, 0.13463, 0.23794, 0.42160, 0.77850, 1.63148}, '{0.00000, 0.03585, 0.10826, 0.19024, 0.32646, 0.55694, 1.12317}}
+`define TIARA_DRIVER_COMPRESSION_DB '{'{0.00000, 0.06407, 0.19402, 0.35193, 0.67960, 1.39152, 2.66775}, '{0.00000, 0.04375, 0.13123, 0.23243, 0.41753, 0.79130, 1.68809}, '{0.00000, 0.03441, 0.10335, 0.18206, 0.31671, 0.55520, 1.15254}}
 `endif
 `ifndef TIARA_OUT_GM_MS
-`define TIARA_OUT_GM_MS 65.568          // collector current over IN against VSS at 2.4 GHz
+`define TIARA_OUT_GM_MS 65.568            // collector current over IN against VSS at 2.4 GHz
 `endif
 `ifndef TIARA_OUT_IQ_MA
-`define TIARA_OUT_IQ_MA 9.97072         // Iq at which the transconductance and degeneration were taken
+`define TIARA_OUT_IQ_MA 9.97072           // Iq at which the transconductance and degeneration were taken
 `endif
 `ifndef TIARA_OUT_DEGENERATION
-`define TIARA_OUT_DEGENERATION 1.96251  // emitter degeneration over Vt / Iq, fitted at 2.4 GHz
+`define TIARA_OUT_DEGENERATION 1.96251    // emitter degeneration over Vt / Iq, fitted at 2.4 GHz
 `endif
 `ifndef TIARA_LOAD_OHM
-`define TIARA_LOAD_OHM 96.2029          // magnitude of the collector load at 2.4 GHz
+`define TIARA_LOAD_OHM 96.2029            // magnitude of the collector load at 2.4 GHz
 `endif
 `ifndef TIARA_TRANSFER_OHM
-`define TIARA_TRANSFER_OHM 63.5509      // load voltage over collector current at 2.4 GHz
+`define TIARA_TRANSFER_OHM 63.5509        // load voltage over collector current at 2.4 GHz
 `endif
 `ifndef TIARA_COLLECTOR_V
-`define TIARA_COLLECTOR_V 3.1289        // collector voltage at Iq
+`define TIARA_COLLECTOR_V 3.1289          // collector voltage at Iq
 `endif
 `ifndef TIARA_KNEE_V
-`define TIARA_KNEE_V 0.843407           // collector voltage where the stage current falls by 10% near its peak
+`define TIARA_KNEE_V 0.843407             // collector voltage where the stage current falls by 10% near its peak
 `endif
 
 // Iq = Iq0 + lsb s + curve s^2, with s = (IBIAS / 10 uA) (base + n) - base and n = code, plus the

@@ -28,7 +28,7 @@ Every on-chip ground leaves through one VSS pin, and every testbench places 0.3 
 
 | Block | File | Function |
 |---|---|---|
-| pa_driver | spice/pa_driver.spice, layout/pa_driver.py | npn13G2 common-emitter stage with emitter degeneration and RC shunt feedback, its 6.1 mA set by a PMOS mirror of IBIAS and its Vce by collector-to-base feedback, input DC block. Drawn and extracted (capacitance only) |
+| pa_driver | spice/pa_driver.spice, layout/pa_driver.py | npn13G2 common-emitter stage with emitter degeneration and RC shunt feedback, its 6.1 mA set by a PMOS mirror of IBIAS and its Vce by collector-to-base feedback, input DC block, and the low-gain step: MIM-coupled shunts on OUT and the base, switched by sg13_hv NMOS from a GAIN level shifter. Drawn and extracted (capacitance only) |
 | pa_output | spice/pa_output.spice, layout/pa_output.py | 8 separate npn13G2 cells with 80 ohm emitter and 2 kohm ballast resistors, a cascode above each, VCASC driver that sinks the cascodes' avalanche current. Drawn and extracted (capacitance only) |
 | bias_dac | spice/bias_dac.spice | sg13_hv NMOS mirror of IBIAS into binary cells 1 to 32, a half-step cell that is off while EN is high and a base cell, PMOS fold into a scaled npn13G2 reference with an emitter follower on VBIAS, and a 10 uA leg that feeds the driver's PMOS mirror (PBIAS) |
 | sense_comparator | spice/sense_comparator.spice | Rsense and Rref of 10 matched rsil units each, two-stage sg13_hv preamplifier, latch and SR latch that holds each decision until the next falling CLK edge |
@@ -122,7 +122,7 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the gro
 
 | Bench | Deck | Figures |
 |---|---|---|
-| sparam | bench/sparam.sp | S21 and S11 at 2.4 GHz, mu from 0.1 to 10 GHz at the calibrated code and code 63 with the frequency of its least value and its least value from 1 to 5 GHz, the driver's Ic and Vce, VCASC and its sink current, CE Vce |
+| sparam | bench/sparam.sp | S21 and S11 at 2.4 GHz at GAIN high and low from one run (gain_step_db, s21_low_db, s11_low_db, mu_low_min, iq_gain_shift_pct), mu from 0.1 to 10 GHz at the calibrated code and code 63 with the frequency of its least value and its least value from 1 to 5 GHz, the driver's Ic and Vce, VCASC and its sink current, CE Vce |
 | compression | bench/compression.sp, post tools/compression.py | output P1dB, peak Vce and Vcb at P1dB drive, power, HD2 3 dB below P1dB, the driver's own compression, the mean currents of every drive step |
 | calibration | bench/calibration.sp, post tools/tone.py | DONE, search cycles, Iq error before and after the search, the Rref current, gain of a -25 dBm tone |
 | calibration_iref_open | bench/calibration_iref_open.sp | FAULT with IREF open |
@@ -131,10 +131,11 @@ Every bench instantiates tiara_bias with the board of bench/board.spice: the gro
 | comparator_offset | bench/comparator_offset.sp | the comparator's own input offset, by bisection |
 | comparator_hold | bench/comparator_hold.sp | decisions that are wrong or do not hold through the rising CLK edge |
 | settling | bench/settling.sp | sensed drop 200 ns after the largest code steps |
+| transition | bench/transition.sp, post tools/transition.py | GAIN falls at 150 ns and rises at 550 ns under a -25 dBm tone at the calibrated code: the envelope against its final value from 200 ns after each edge, and the largest carrier-period mean of Iq against its mean before the edge |
 | loopgain | tools/loopgain.py (command, with the circuit in bench/loopgain.cir) | phase and gain margin of each bias loop at codes 0 and 63, and the least of each over all loops and both codes |
 | logic_bench | tb/cal_sar_tb.sv, by tb/run.sh | failed checks of cal_sar searching against the model's plant |
 | logic_reset | tb/cal_sar_reset_tb.sv, by tb/run.sh | output bits of cal_sar that are X or Z after reset |
-| model | model/model_bench.py (command, with its decks in model/decks/) | the model's P1dB less the transistors' (p1db_error_db), both P1dB figures and each stage's compression, the mean output-stage current at P1dB of both, the misfit of the output stage's clipping fit, and the block figures that set the model's parameters. Its Iq against code goes to iq_code.csv in the run folder |
+| model | model/model_bench.py (command, with its decks in model/decks/) | the model's P1dB less the transistors' (p1db_error_db), both P1dB figures and each stage's compression, the mean output-stage current at P1dB of both, the misfit of the output stage's clipping fit, and the block figures that set the model's parameters. Its Iq against code goes to iq_code.csv in the run folder, and the model's small-signal gain step beside the whole circuit's (model_gain_step_db, transistor_gain_step_db, gain_step_error_db) |
 | model_calibration | model/model_bench.py --calibration | the model's calibrated Iq against IREF x 100 (iq_error_pct), from the block runs of the calibration plant alone (comparator threshold and delay, Iq against code) |
 | output_gm | bench/pa_output_gm.sp | pa_output alone (signoff/pa_output.toml): its transconductance at 2.4 GHz into 100 ohm with 0.3 nH in its ground |
 | driver_gain | bench/pa_driver_gain.sp | pa_driver alone (signoff/pa_driver.toml): DRIVE over the source EMF at 2.4 GHz into pa_output's input, with 0.3 nH in its ground and a 40 uA sink on PBIAS |
@@ -308,6 +309,6 @@ The worst setup paths are the code outputs against their 20 ns budget. The worst
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Every row and planted fault of the specification is built and met. The list holds two items of the project's own: the cascode's Vcb into a mismatched load, which exceeds the 3.5 V budget of the plan (doc/load_mismatch.md, doc/notes/load_mismatch_clamp.md), and the specification's switched-gain step, which is not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Every row and planted fault of the specification is built and met. The list holds one item of the project's own: the cascode's Vcb into a mismatched load, which exceeds the 3.5 V budget of the plan (doc/load_mismatch.md, doc/notes/load_mismatch_clamp.md). The specification's switched-gain step is built, and its rows (gain_step and the rows at GAIN low) are project rows of tiara.toml. Power-down (TXON) of the plan is not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
 
 These were not checked: the voltages across the sg13_hv devices against the kit's safe operating area (during the supply ramp the IBIAS pin peaks at 4.87 V at ss_cold_hv, and the DAC's input device sees 3.98 V from drain to source, from the startup deck of `make crossings` on commit 728fc33 with the RF cores extracted), and the amplifier's noise. The flow times both of its corners with the platform's one set of RC rules. The crossing and mismatch records (doc/crossings.md, doc/mismatch.md) were made on commit 728fc33, before the gain-setting resistors moved to rppd, and were not run again on this design. pa_output's VSS pin sits at the end of the array beside the bias block, not at its middle as the floor plan first placed it, so that the bias currents return to it without running under the array.

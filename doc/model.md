@@ -22,6 +22,7 @@ Note that m is fitted to a stepped-drive run of pa_output alone, driven at IN ag
 | TIARA_CMP_TH_MA, TIARA_RSENSE_OHM | comparator threshold IREF x Rref / Rsense, and Rsense | sense_comparator at DC |
 | TIARA_CMP_DELAY_NS | falling CLK edge to a valid CMP | sense_comparator alone, transient at 2 MHz |
 | TIARA_DRIVER_IBIAS_UA, TIARA_DRIVER_GAIN, TIARA_DRIVER_PIN_DBM, TIARA_DRIVER_COMPRESSION_DB | driver gain and AM-AM at each IBIAS | pa_driver with pa_output and bias_dac, AC and stepped drive, at 8, 10 and 12 uA |
+| TIARA_DRIVER_GAIN_LOW | driver gain at GAIN low at each IBIAS | the same, AC with GAIN low |
 | TIARA_OUT_GM_MS, TIARA_OUT_IQ_MA | output-stage transconductance at Iq | pa_output with bias_dac at the calibrated code, AC |
 | TIARA_OUT_DEGENERATION | degeneration at 2.4 GHz | the same, stepped drive |
 | TIARA_LOAD_OHM, TIARA_TRANSFER_OHM, TIARA_COLLECTOR_V | collector load and its transfer to 50 ohm, collector voltage | the same, AC current into OUT and operating point |
@@ -38,23 +39,33 @@ The bench model_calibration (`python3 model/model_bench.py --calibration`) makes
 
 ## Records
 
-This page is written by tools/model_records.py from `make model-records` on commit f798d03. Its figures come from the model, with parameters from the block runs of `signoff sim signoff/tiara.toml model --corner tt --at temp=-40,27,105` at tt and -40, 27, 105 C, in which pa_driver and pa_output are simulated from their extraction (capacitance only) and bias_dac and sense_comparator as schematics. The transistor figures come from the model bench's own whole-circuit run at the same temperature.
+This page is written by tools/model_records.py from `make model-records` on commit 01f3b4f. Its figures come from the model, with parameters from the block runs of `signoff sim signoff/tiara.toml model --corner tt --at temp=-40,27,105` at tt and -40, 27, 105 C, in which pa_driver and pa_output are simulated from their extraction (capacitance only) and bias_dac and sense_comparator as schematics. The transistor figures come from the model bench's own whole-circuit run at the same temperature.
 
 ### Block figures against temperature
 
 | Temperature | Threshold (mA) | CMP delay (ns) | Half step (units) | Driver gain at 8 / 10 / 12 uA | Degeneration m | Fit misfit, rms (%) |
 |---|---|---|---|---|---|---|
-| -40 C | 10.000 | 4.21 | 0.503 | 0.8998 / 0.9133 / 0.9164 | 2.501 | 1.27 |
-| 27 C | 10.000 | 4.63 | 0.490 | 0.9995 / 1.0178 / 1.0198 | 1.963 | 1.11 |
-| 105 C | 10.000 | 5.13 | 0.475 | 1.0529 / 1.0756 / 1.0759 | 1.504 | 0.99 |
+| -40 C | 10.000 | 4.21 | 0.503 | 0.8700 / 0.8840 / 0.8882 | 2.501 | 1.27 |
+| 27 C | 10.000 | 4.63 | 0.490 | 0.9590 / 0.9779 / 0.9820 | 1.963 | 1.11 |
+| 105 C | 10.000 | 5.13 | 0.475 | 0.9997 / 1.0231 / 1.0269 | 1.504 | 0.99 |
 
 ### P1dB against temperature
 
 | Temperature | Model P1dB | Transistor P1dB | Error | Driver compression, model / transistors | Output-stage compression, model / transistors | Mean Iq at P1dB, model / transistors |
 |---|---|---|---|---|---|---|
-| -40 C | 8.54 dBm | 8.90 dBm | -0.36 dB | 0.27 / 0.32 dB | 0.73 / 0.68 dB | 11.69 / 11.30 mA |
-| 27 C | 8.43 dBm | 8.67 dBm | -0.24 dB | 0.31 / 0.35 dB | 0.70 / 0.65 dB | 11.82 / 11.31 mA |
-| 105 C | 8.45 dBm | 8.58 dBm | -0.13 dB | 0.36 / 0.39 dB | 0.64 / 0.61 dB | 12.10 / 11.52 mA |
+| -40 C | 8.46 dBm | 8.79 dBm | -0.34 dB | 0.29 / 0.33 dB | 0.72 / 0.67 dB | 11.65 / 11.27 mA |
+| 27 C | 8.32 dBm | 8.54 dBm | -0.22 dB | 0.32 / 0.36 dB | 0.68 / 0.64 dB | 11.76 / 11.27 mA |
+| 105 C | 8.30 dBm | 8.42 dBm | -0.12 dB | 0.38 / 0.41 dB | 0.62 / 0.59 dB | 12.02 / 11.47 mA |
+
+### Gain step against temperature
+
+Only the driver switches its gain, so the model's small-signal step is the driver's gain at GAIN high over its gain at GAIN low. The transistor step is the whole circuit's, from AC runs in both modes at the calibrated code.
+
+| Temperature | Model step | Transistor step | Error |
+|---|---|---|---|
+| -40 C | 10.28 dB | 10.36 dB | -0.09 dB |
+| 27 C | 10.21 dB | 10.30 dB | -0.08 dB |
+| 105 C | 9.85 dB | 9.93 dB | -0.08 dB |
 
 ### P1dB against IBIAS
 
@@ -62,43 +73,43 @@ The model calibrates itself at each IBIAS and then finds its P1dB. The driver's 
 
 | IBIAS (uA) | -40 C: P1dB, driver compression | 27 C: P1dB, driver compression | 105 C: P1dB, driver compression |
 |---|---|---|---|
-| 8 | 7.95 dBm, 0.37 dB | 7.82 dBm, 0.40 dB | 7.71 dBm, 0.46 dB |
-| 9 | 8.20 dBm, 0.32 dB | 8.12 dBm, 0.36 dB | 8.03 dBm, 0.42 dB |
-| 10 | 8.54 dBm, 0.27 dB | 8.43 dBm, 0.31 dB | 8.45 dBm, 0.36 dB |
-| 11 | 8.56 dBm, 0.25 dB | 8.59 dBm, 0.28 dB | 8.67 dBm, 0.34 dB |
-| 12 | 8.76 dBm, 0.23 dB | 8.73 dBm, 0.26 dB | 8.89 dBm, 0.31 dB |
+| 8 | 7.78 dBm, 0.39 dB | 7.62 dBm, 0.43 dB | 7.47 dBm, 0.49 dB |
+| 9 | 8.07 dBm, 0.34 dB | 7.96 dBm, 0.38 dB | 7.83 dBm, 0.44 dB |
+| 10 | 8.46 dBm, 0.29 dB | 8.32 dBm, 0.32 dB | 8.30 dBm, 0.38 dB |
+| 11 | 8.50 dBm, 0.26 dB | 8.50 dBm, 0.30 dB | 8.54 dBm, 0.35 dB |
+| 12 | 8.72 dBm, 0.24 dB | 8.67 dBm, 0.27 dB | 8.79 dBm, 0.32 dB |
 
 ### AM-AM at tt and 27 C
 
-The model's P1dB is 8.43 dBm at -9.14 dBm of drive, with a small-signal gain of 18.57 dB. Above -4 dBm, the last step of the driver run, the driver's compression is extrapolated from its last two steps.
+The model's P1dB is 8.32 dBm at -8.90 dBm of drive, with a small-signal gain of 18.22 dB. Above -4 dBm, the last step of the driver run, the driver's compression is extrapolated from its last two steps.
 
 | Drive (dBm) | Output (dBm) | Gain (dB) | Driver compression (dB) | Output-stage compression (dB) | Mean Iq (mA) |
 |---|---|---|---|---|---|
-| -30.0 | -11.43 | 18.57 | 0.000 | 0.006 | 9.994 |
-| -25.0 | -6.45 | 18.55 | 0.001 | 0.021 | 10.027 |
-| -20.0 | -1.51 | 18.49 | 0.015 | 0.065 | 10.131 |
-| -19.0 | -0.53 | 18.47 | 0.020 | 0.082 | 10.171 |
-| -18.0 | 0.44 | 18.44 | 0.026 | 0.102 | 10.220 |
-| -17.0 | 1.41 | 18.41 | 0.034 | 0.129 | 10.284 |
-| -16.0 | 2.37 | 18.37 | 0.045 | 0.162 | 10.363 |
-| -15.0 | 3.31 | 18.31 | 0.060 | 0.203 | 10.463 |
-| -14.0 | 4.24 | 18.24 | 0.079 | 0.254 | 10.590 |
-| -13.0 | 5.15 | 18.15 | 0.104 | 0.317 | 10.749 |
-| -12.0 | 6.04 | 18.04 | 0.135 | 0.394 | 10.949 |
-| -11.0 | 6.91 | 17.91 | 0.180 | 0.486 | 11.196 |
-| -10.0 | 7.74 | 17.74 | 0.238 | 0.594 | 11.502 |
-| -9.0 | 8.54 | 17.54 | 0.319 | 0.717 | 11.870 |
-| -8.0 | 9.30 | 17.30 | 0.422 | 0.852 | 12.308 |
-| -7.0 | 10.00 | 17.00 | 0.580 | 0.990 | 12.801 |
-| -6.0 | 10.67 | 16.67 | 0.778 | 1.129 | 13.352 |
-| -5.0 | 11.10 | 16.10 | 1.156 | 1.316 | 13.760 |
-| -4.0 | 11.35 | 15.35 | 1.631 | 1.591 | 14.011 |
-| -3.0 | 11.51 | 14.51 | 2.230 | 1.838 | 14.177 |
-| -2.0 | 11.59 | 13.59 | 2.983 | 2.001 | 14.271 |
-| -1.0 | 11.61 | 12.61 | 3.932 | 2.036 | 14.289 |
-| 0.0 | 11.54 | 11.54 | 5.126 | 1.907 | 14.216 |
-| 1.0 | 11.35 | 10.35 | 6.629 | 1.593 | 14.012 |
-| 2.0 | 10.87 | 8.87 | 8.522 | 1.177 | 13.544 |
+| -30.0 | -11.78 | 18.22 | 0.000 | 0.006 | 9.993 |
+| -25.0 | -6.79 | 18.21 | 0.001 | 0.019 | 10.023 |
+| -20.0 | -1.85 | 18.15 | 0.015 | 0.060 | 10.119 |
+| -19.0 | -0.87 | 18.13 | 0.019 | 0.075 | 10.156 |
+| -18.0 | 0.10 | 18.11 | 0.026 | 0.095 | 10.202 |
+| -17.0 | 1.07 | 18.07 | 0.034 | 0.119 | 10.260 |
+| -16.0 | 2.03 | 18.03 | 0.044 | 0.149 | 10.333 |
+| -15.0 | 2.98 | 17.98 | 0.059 | 0.187 | 10.425 |
+| -14.0 | 3.91 | 17.91 | 0.078 | 0.235 | 10.542 |
+| -13.0 | 4.83 | 17.83 | 0.101 | 0.293 | 10.688 |
+| -12.0 | 5.73 | 17.73 | 0.131 | 0.365 | 10.873 |
+| -11.0 | 6.60 | 17.60 | 0.176 | 0.451 | 11.101 |
+| -10.0 | 7.44 | 17.44 | 0.232 | 0.553 | 11.383 |
+| -9.0 | 8.24 | 17.24 | 0.314 | 0.669 | 11.723 |
+| -8.0 | 9.01 | 17.01 | 0.417 | 0.799 | 12.130 |
+| -7.0 | 9.71 | 16.71 | 0.583 | 0.932 | 12.586 |
+| -6.0 | 10.37 | 16.37 | 0.791 | 1.066 | 13.094 |
+| -5.0 | 10.86 | 15.86 | 1.188 | 1.173 | 13.534 |
+| -4.0 | 11.16 | 15.16 | 1.688 | 1.373 | 13.823 |
+| -3.0 | 11.34 | 14.34 | 2.317 | 1.571 | 13.997 |
+| -2.0 | 11.42 | 13.42 | 3.109 | 1.695 | 14.086 |
+| -1.0 | 11.42 | 12.42 | 4.107 | 1.697 | 14.087 |
+| 0.0 | 11.32 | 11.32 | 5.362 | 1.546 | 13.977 |
+| 1.0 | 11.03 | 10.03 | 6.942 | 1.257 | 13.687 |
+| 2.0 | 10.25 | 8.25 | 8.932 | 1.042 | 12.998 |
 
 ### Calibration over IBIAS and temperature
 
