@@ -52,22 +52,11 @@ op
 let driver_ic = @q.xdrv.xq1.qnpn13g2[ic]
 let load_iq = i(v.xboard.viq)
 echo "driver_op $&driver_ic $&load_iq"
-* Each analysis starts a new plot, so GAIN's high level is carried in a variable.
-let gain_level = v(gain)
-set gain_level = "$&gain_level"
 alter vsmall ac = 1
 ac lin 1 2.4G 2.4G
 let gain_re = real(v(drive) - v(vss))
 let gain_im = imag(v(drive) - v(vss))
 echo "driver_ac $&gain_re $&gain_im"
-
-* Small-signal gain at GAIN low, then GAIN high again for the stepped drive
-alter vgain dc = 0
-ac lin 1 2.4G 2.4G
-let gain_re = real(v(drive) - v(vss))
-let gain_im = imag(v(drive) - v(vss))
-echo "driver_ac_low $&gain_re $&gain_im"
-alter vgain dc = $gain_level
 alter vsmall ac = 0
 
 * Stepped drive
@@ -90,5 +79,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata $datafile v_drive i_driver i_output
 echo "$datafile written"
+
+* Small-signal gain at GAIN low, after the stepped drive
+* Run before it, with GAIN set high again for the transient, the 8 uA transient at ss_cold stopped at its
+* first step with a too-small timestep.
+alter vsmall ac = 1
+alter vgain dc = 0
+ac lin 1 2.4G 2.4G
+let gain_re = real(v(drive) - v(vss))
+let gain_im = imag(v(drive) - v(vss))
+echo "driver_ac_low $&gain_re $&gain_im"
 quit 0
 .endc
