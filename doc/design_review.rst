@@ -489,3 +489,24 @@ others are runs of commit a949fa0 or later, as each row says.
        the base's DC level (doc/notes/gain_step_topology.md).
      - Kept, and held by op1db_low_gain (at least 5 dBm).
      - op1db_low_gain at the three corners.
+
+Datasheet statements after calibration and during power-up
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 28 22 21
+
+   * - #
+     - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - Stale drift, narrow IBIAS peak
+     - minor
+     - Drift figure predates rppd; the peak assumed both supplies ramping
+       together.
+     - Datasheet and README reworded.
+     - Documents only, no new run.

@@ -89,7 +89,7 @@ bench/startup.sp ramps both supplies from zero in 0.5 us with code 32 held, and 
 | ff_slowrc_cold_hv | 1.218 V, 0.82 us | 1.957 V, 0.53 us | 1.821 V, 0.49 us | 0.973 V, 0.50 us | 10.55 mA, 0.60 us | 4.13 V | 1.93 V |
 | ff_slowrc_hot_hv | 1.103 V, 1.02 us | 1.973 V, 0.53 us | 1.611 V, 0.49 us | 0.907 V, 0.50 us | 11.18 mA, 0.61 us | 3.73 V | 1.84 V |
 
-Every block settled by 1.02 us (the driver collector at ff_slowrc_hot_hv), before the calibration bench releases RST_N at 1.25 us. The driver's collector is the slowest, because its current source waits for the 10 uA leg to charge the gate of XMP1 and XCPB. Iq at code 32 is the uncalibrated current, so it is not held to the 6% of the calibration. The IBIAS pin rises above its settled level while VCC is still low, because the bench source charges it until the DAC conducts. Before the clamp described in the note on the IBIAS pin's runaway it reached 14.2 V at ss_fastrc_cold_lv. It now peaks at 4.87 V at most (ss_cold_hv), for less than the ramp time. The stress that this peak puts across the follower's gate and drain has not been checked.
+Every block settled by 1.02 us (the driver collector at ff_slowrc_hot_hv), before the calibration bench releases RST_N at 1.25 us. The driver's collector is the slowest, because its current source waits for the 10 uA leg to charge the gate of XMP1 and XCPB. Iq at code 32 is the uncalibrated current, so it is not held to the 6% of the calibration. The IBIAS pin rises above its settled level while VCC is still low, because the bench source charges it until the DAC conducts. Before the clamp described in the note on the IBIAS pin's runaway it reached 14.2 V at ss_fastrc_cold_lv. It now peaks at 4.87 V at most (ss_cold_hv), for less than the ramp time, with the board ramping VCC and VDD_LOGIC together. The stress that this peak puts across the follower's gate and drain has not been checked.
 
 ## Start-up cases at tt
 
@@ -107,4 +107,4 @@ DONE rose and FAULT stayed low in every case, and every case ends within 0.3% of
 
 ## Iq drift after calibration
 
-bench/drift.sp runs the DC trim search of bench/trim_search.inc at 27 C, holds the code it finds and steps the temperature from -40 to 105 C, with VCC at the corner's supply. At tt (3.3 V) the search found code 32, and Iq then ran from 3.43% below its target at -40 C to 3.23% above it at 105 C, about 0.046% per kelvin. The budget of the calibration error allows 0.5% of drift after DONE, so a part that warms or cools by more than about 11 K after its calibration uses up that share, and one that moves across the whole range after a calibration at room temperature stays within 3.5% of its target.
+bench/drift.sp runs the DC trim search of bench/trim_search.inc at 27 C, holds the code it finds and steps the temperature from -40 to 105 C, with VCC at the corner's supply. At tt (3.3 V) the search found code 32, and Iq then ran from 3.43% below its target at -40 C to 3.23% above it at 105 C, about 0.046% per kelvin. The budget of the calibration error allows 0.5% of drift after DONE, so on that design a part that warms or cools by more than about 11 K after its calibration uses up that share, and one that moves across the whole range after a calibration at room temperature stays within 3.5% of its target.

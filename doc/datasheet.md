@@ -49,7 +49,7 @@ FAULT rises with DONE whenever the search ends at code 0 or 63. It marks a targe
 
 GAIN is synchronised by two flip-flops clocked by CLK and reaches the amplifier only while no search runs. Reset sets the high gain, and a search never sees a gain step: a level on GAIN is taken on a rising CLK edge only once DONE is high, that is, from the 9th rising edge after the release on. After DONE, a change of GAIN reaches the amplifier on the 3rd rising CLK edge after it (or on the 4th for a change within the setup time of an edge).
 
-Iq is not trimmed again after DONE. With the code held, Iq drifts by about 0.046% per kelvin (from 3.43% below to 3.23% above its target from -40 to 105 C after a calibration at 27 C, drift bench at tt of `make crossings` on commit 728fc33, before the gain-setting resistors moved to rppd and not run again since, RF cores extracted).
+Iq is not trimmed again after DONE, so it moves with temperature and with VCC until the next reset.
 
 ## Gain modes
 
@@ -208,8 +208,8 @@ Both cores carry the kit's fill blockages (NoMetFiller, and Activ and GatPoly no
 ## Limitations
 
 - The noise of the amplifier was not simulated.
-- The gate, drain and source voltages of the sg13_hv devices were not checked against the kit's safe operating area. During the supply ramp the IBIAS pin peaks at 4.87 V (ss_cold_hv, startup bench of `make crossings` on commit 728fc33), and the DAC's input device then sees 3.98 V from drain to source for less than the ramp time (the same deck at ss_cold_hv, run once by hand with its node voltages saved). Both are from the RF cores extracted and bias_dac as a schematic.
-- Iq is trimmed once, at reset, and drifts by about 0.046% per kelvin afterwards (drift bench, above).
+- The gate, drain and source voltages of the sg13_hv devices were not checked against the kit's safe operating area. During the supply ramp the IBIAS pin peaks at 4.87 V (ss_cold_hv, startup bench of `make crossings` on commit 728fc33) with both supplies ramped together, and the DAC's input device then sees 3.98 V from drain to source for less than the ramp time (the same deck at ss_cold_hv, run once by hand with its node voltages saved). Both are from the RF cores extracted and bias_dac as a schematic. While VCC is up and VDD_LOGIC is low, the DAC's input switch is off and the pin rises further, to the compliance of the IBIAS source, for as long as VDD_LOGIC stays low.
+- Iq is trimmed once, at reset, and moves with temperature and VCC afterwards.
 - bias_dac and sense_comparator are not drawn. Their figures come from their schematics with estimated wire loads.
 - The gain reaches 20.06 dB at ff_hot and 27 C in the CI run of f9211b6, just above the plan's 20 dB ceiling. The ground-loop rows that the ceiling protects hold there, also with 0.45 nH of ground return (0.48 against 1).
 - The cascode's Vcb exceeds its 3.5 V budget into a load beyond 1.5:1 at inductive phases (4.34 V at 3:1, see Ground return and load).
