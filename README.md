@@ -309,6 +309,6 @@ The worst setup paths are the code outputs against their 20 ns budget. The worst
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Every row and planted fault of the specification is built and met. The list holds one item of the project's own: the cascode's Vcb into a mismatched load, which exceeds the 3.5 V budget of the plan (doc/load_mismatch.md, doc/notes/load_mismatch_clamp.md). The specification's switched-gain step is built, and its rows (gain_step and the rows at GAIN low) are project rows of tiara.toml. Power-down (TXON) of the plan is not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
+signoff/pending lists every row, part and planted fault that is not built or not met yet, and CI prints it. Every row and planted fault of the specification is built. One row of the specification, model_p1db, and the project's row model_degeneration_fit are listed as not met: both are met at tt, and both give no value at ss_cold, where the model bench's driver transient at 8 uA stops at its first step (doc/notes/model_driver_gain_low.md). The list also holds one item of the project's own: the cascode's Vcb into a mismatched load, which exceeds the 3.5 V budget of the plan (doc/load_mismatch.md, doc/notes/load_mismatch_clamp.md). The specification's switched-gain step is built, and its rows (gain_step and the rows at GAIN low) are project rows of tiara.toml. Power-down (TXON) of the plan is not built yet. Both RF cores are drawn and extracted, so every row of tiara.toml is judged with them extracted, while bias_dac and sense_comparator are simulated as schematics with estimated wire loads.
 
 These were not checked: the voltages across the sg13_hv devices against the kit's safe operating area (during the supply ramp the IBIAS pin peaks at 4.87 V at ss_cold_hv with both supplies ramped together, and the DAC's input device sees 3.98 V from drain to source, from the startup deck of `make crossings` on commit 728fc33 with the RF cores extracted; while VCC is up and VDD_LOGIC is low, the DAC's input switch is off and the pin rises further, to the compliance of the IBIAS source, for as long as VDD_LOGIC stays low), and the amplifier's noise. The flow times both of its corners with the platform's one set of RC rules. The crossing and mismatch records (doc/crossings.md, doc/mismatch.md) were made on commit 728fc33, before the gain-setting resistors moved to rppd, and were not run again on this design. pa_output's VSS pin sits at the end of the array beside the bias block, not at its middle as the floor plan first placed it, so that the bias currents return to it without running under the array.
